@@ -60,7 +60,7 @@ cwd dhi 0 120f
 
 .control
 set num_threads=1
-save vdac vtap vdd#branch vref#branch
+save vdac vtap t16 vref vdd#branch vref#branch
 dc vword 0 31 1
 let step = 1000*(vdac[1,31] - vdac[0,30])
 let min_step_mv = vecmin(step)
@@ -68,12 +68,14 @@ let max_step_mv = vecmax(step)
 let span_mv = 1000*(vdac[31] - vdac[0])
 let offset_mv = 1000*(vdac[16] - vtap[16])
 let vdac16 = vdac[16]
+let tap16_error_lsb = (t16[16] - vref[16]*776/1067)/0.78125e-3
 let supply_ua = -vdd#branch[16]*1e6
 let reference_ua = -vref#branch[16]*1e6
 echo min_step_mv = $&min_step_mv
 echo max_step_mv = $&max_step_mv
 echo span_mv = $&span_mv
 echo vdac16 = $&vdac16
+echo tap16_error_lsb = $&tap16_error_lsb
 echo offset_mv = $&offset_mv
 echo supply_ua = $&supply_ua
 echo reference_ua = $&reference_ua

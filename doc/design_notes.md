@@ -150,3 +150,35 @@ ran the deck's .tran line again after its .control block, which doubled the run 
 deck now starts its transient inside .control and has no .tran line, as refbuf_step does.
 The other benches in the signoff configuration start their analyses inside .control too;
 logic_spice has a .tran line and no .control block, so it also runs once.
+
+## Ladder units and run time
+
+The trim string was first drawn as 1067 rppd units of 1 um by 3.7 um (1020.6 Ohm at typical)
+and the vmid string as 44 units. Each rppd is an OSDI instance of r3_cmc, and the 1111
+instances doubled the run time of every deck that carries the ladder: the whole-converter run
+took 4.5 min with ideal resistors and 9.5 min with the unit ladder, on the same deck and corner.
+
+The parts of the trim string outside the 31 tap units are now long units: 40 units of
+75.21 um below t0 (19 tap units each) and 6 units of 182.475 um above t31 (46 tap units each),
+all 1 um wide like the tap units. The ladder has 121 instances. The vmid string keeps its 44
+units, which cost about 2 s of refbuf_step.
+
+A long unit is not exactly k short units. rppd has an end resistance of 35 Ohm um / w per end,
+which does not scale with length, is not part of the res corners, and has its own temperature
+coefficient (-950 ppm/K against +170 ppm/K for the sheet). Fitted from single units, a 1 um
+unit has 70.0 Ohm of ends and 256.9 Ohm/um of body at typical, 74.5 Ohm and 279.9 Ohm/um at
+slow_cold, and 66.1 Ohm and 233.8 Ohm/um at fast_hot, so the ends move by -2.4% and +3.8%
+against the body. A tap unit carries 6.9% of its resistance in its ends, a long unit under
+0.4%. With 20 and 7 long units the ladder alone moved t16 by +0.013 LSB at slow_cold and
+-0.022 LSB at fast_hot. The chosen counts put the ends below and above t16 (40 + 16 and 15 + 6)
+in the 776:291 ratio of the resistance, so the ladder alone reads t16 0.0005 LSB low at all
+three corners, as the unit string did. The other taps move by up to 0.05 LSB, and the trim step
+is 1.029 to 1.033 mV.
+
+trim_steps prints tap16_error_lsb, held by an own row to 0.5 LSB at every corner. It read
+-0.032, -0.008 and -0.035 LSB at typ, slow_cold and fast_hot (schematic, helper runs of
+trim_steps from the committed cells), within 0.0001 LSB of the unit string; most of it is
+about 0.12 nA of trim_mux leakage drawn from t16. The full scale of word 16 moves by -0.155 mV
+at slow_cold and +0.152 mV at fast_hot against typ with either ladder, which is the buffer's
+offset. On one thread at typ, refbuf_step fell from 126 to 129 s to 77 to 82 s and trim_steps
+from 23 to 29 s to 19 to 20 s.
