@@ -15,7 +15,7 @@ LOGIC    := build/logic
 
 all: netlists logic
 
-logic: $(LOGIC)/sar_logic.spice
+logic: $(LOGIC)/sar_logic.spice $(LOGIC)/sar_logic.vvp
 
 # generated netlists are committed, and CI checks that they equal their generator's output
 netlists: spice/dac.spice
@@ -30,6 +30,11 @@ $(LOGIC)/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
 
 $(LOGIC)/sar_logic.spice: $(LOGIC)/sar_logic.v scripts/verilog_to_spice.tcl
 	$(TCLSH) scripts/verilog_to_spice.tcl $< $(CELLS) $@
+
+# the rtl for d_cosim in the whole-converter runs; without a timescale its outputs never leave 0
+$(LOGIC)/sar_logic.vvp: benches/timescale.v rtl/sar_logic.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
 
 test: test-measure test-logic
 

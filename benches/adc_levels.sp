@@ -2,7 +2,8 @@ adc_levels: whole converter on transistors, three frames from reset
 * tools/adc_levels.tcl runs this deck four times in parallel with the levels of each run set
 * by .param lines after it, and includes the models and cells ahead of it
 .include spice/conifer_adc.spice
-.include build/logic/sar_logic.spice
+.include benches/sar_logic_cosim.spice
+.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["build/logic/sar_logic.vvp"]
 
 * supplies, the bias current is drawn from vdd so that it counts in supply power
 vvdd vdd 0 {vdd}
@@ -28,7 +29,7 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * input through 1 kOhm, one level a frame, each changed mid-conversion of the frame before
-* frame k tracks from about 6.7 us + k*20 us
+* frame k begins on the clock edge at 10 us + k*20 us and samples 3.33 us later
 .param lsb={0.8/1024}
 .param level0={16.5*lsb} level1={16.5*lsb} level2={1008.5*lsb}
 vvin vin_s 0 pwl(0 {level0} 15u {level0} 15.01u {level1} 35u {level1} 35.01u {level2})
@@ -51,21 +52,22 @@ ccode0 code0 0 5f
 cdone done 0 5f
 
 * a 1e12 ohm shunt on every node gives the floating top plate and hold node a dc path
-* runs stop with 'timestep too small' after a clock edge, see the design notes
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* power over the last two whole frames
-.meas tran ivdd_avg avg i(vvdd) from=26u to=66u
-.meas tran ivref_avg avg i(vvref) from=26u to=66u
-
 .control
-save v(vin) v(xadc.trk) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vvdd) i(vvref)
+set num_threads=1
+save v(vin) v(xadc.trk) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vvdd) i(vvref) v(xadc.top) v(xadc.hold) v(xadc.vdac) v(xadc.cmp) v(xadc.rdy)
 * the transient starts here and the deck has no analysis line, so batch mode runs it once
-tran 100n 72u
-linearize v(vin) v(xadc.trk) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 100n 74u
+
+* power over the first whole frame, which begins on the clock edge at 10 us
+meas tran ivdd_avg avg i(vvdd) from=10u to=30u
+meas tran ivref_avg avg i(vvref) from=10u to=30u
+
+* every time point, so that the top plate's excursions and the comparator's edges are kept
 set wr_singlescale
 set wr_vecnames
-wrdata adc_levels.txt v(vin) v(xadc.trk) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata adc_levels.txt v(vin) v(xadc.trk) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xadc.top) v(xadc.hold) v(xadc.vdac) v(xadc.cmp) v(xadc.rdy)
 rusage all
 .endc
 .end

@@ -141,6 +141,52 @@ test conversions-open-done {a done that never falls fails} -body {
     measure::conversions [list $names [lrange $rows 0 31]] 1.2
 } -returnCodes error -match glob -result {done rose at * and never fell}
 
+# a pulse table: x high from 1 us to 3 us, a dip to -0.1 V at 5 us and a bump to 1.3 V at 7 us
+proc pulse_table {{dip_first 1}} {
+    set lines [list "time v(x) v(y)"]
+    for {set step 0} {$step <= 100} {incr step} {
+        set time [expr {$step * 0.1e-6}]
+        set x [expr {$step >= 10 && $step < 30 ? 1.2 : 0.0}]
+        set y 0.4
+        if {$step == 50} {
+            set y [expr {$dip_first ? -0.1 : 1.3}]
+        }
+        if {$step == 70} {
+            set y [expr {$dip_first ? 1.3 : -0.1}]
+        }
+        lappend lines [list $time $x $y]
+    }
+    return [measure::read_table [makeFile [join $lines \n] pulse.txt]]
+}
+
+test extremes-known {lowest and highest in the window} -body {
+    measure::extremes [pulse_table] y 0 10e-6
+} -result {-0.1 1.3}
+
+test extremes-both-orders {a bump before the dip reads the same} -body {
+    measure::extremes [pulse_table 0] y 0 10e-6
+} -result {-0.1 1.3}
+
+test extremes-window {points outside the window are left out} -body {
+    measure::extremes [pulse_table] y 0 6e-6
+} -result {-0.1 0.4}
+
+test extremes-empty {a window with no point fails} -body {
+    measure::extremes [pulse_table] y 20e-6 30e-6
+} -returnCodes error -match glob -result {no point of y between *}
+
+test logic-pwl-edges {rise then fall, each edge centred on its crossing} -body {
+    lmap value [measure::logic_pwl [pulse_table] x 1.2 2e-9 10e-6] {format %.4g $value}
+} -result {0 0 9.49e-07 0 9.51e-07 1.2 2.949e-06 1.2 2.951e-06 0 1e-05 0}
+
+test logic-pwl-stop {edges after the end are left out} -body {
+    lmap value [measure::logic_pwl [pulse_table] x 1.2 2e-9 2e-6] {format %.4g $value}
+} -result {0 0 9.49e-07 0 9.51e-07 1.2 2e-06 1.2}
+
+test logic-pwl-missing {an absent column fails} -body {
+    measure::logic_pwl [pulse_table] z 1.2 2e-9 10e-6
+} -returnCodes error -result {no column z in the table}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -2,6 +2,9 @@
 # adc_levels as four ngspice runs of three frames from reset, one thread each, run in parallel.
 # Each run's first frame carries the level visited before its two counted levels, so every
 # level keeps its predecessor of the order 16, 1008, 158, 866, 299, 725, 441, 583.
+# The whole-converter runs co-simulate the logic's rtl; the kit-cell logic then runs alone on
+# the comparator edges of each run, and its supply power over the same frame is added to the
+# converter's.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -25,87 +28,169 @@ set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
 set vdd [environment SIGNOFF_VDD]
 set vref [environment SIGNOFF_VREF]
-set template [file join $root benches adc_levels.sp]
 set stdcells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set runs {{16 16 1008} {1008 158 866} {866 299 725} {725 441 583}}
+set stop 30e-6
 
-# deck of one run: models and cells first, then the bench with whole include paths and its levels
-set body [lrange [split [read_file $template] \n] 1 end]
-set body [lmap line $body {
-    if {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] ne "absolute"} {
-        set line ".include [file join $root $path]"
-    }
-    if {[string trim $line] eq ".end"} continue
-    set line
-}]
+# deck lines after the title, with whole paths for includes and the compiled rtl, less .end
+proc deck_body {name} {
+    set body [lrange [split [read_file [file join $::root benches $name]] \n] 1 end]
+    return [lmap line $body {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] ne "absolute"} {
+            set line ".include [file join $::root $path]"
+        }
+        if {[regexp {sim_args=\["([^"]+)"\]} $line -> path] && [file pathtype $path] ne "absolute"} {
+            set line [string map [list "\"$path\"" "\"[file join $::root $path]\""] $line]
+        }
+        if {[string trim $line] eq ".end"} continue
+        set line
+    }]
+}
 
 # copy a run's output into its log, and note when it ends
-proc collect {index channel log} {
+proc collect {place channel log} {
     puts -nonewline $log [read $channel]
     if {[eof $channel]} {
         fconfigure $channel -blocking 1
         if {[catch {close $channel}]} {
-            lappend ::failures "run $index exited with an error"
+            lappend ::failures "[file tail $place] exited with an error"
         }
         close $log
         incr ::running -1
     }
 }
 
-set started [clock milliseconds]
-set failures {}
-set running 0
-set index -1
-foreach levels $runs {
-    incr index
-    set place [file join $folder run$index]
+proc launch {place lines} {
     file mkdir $place
-    set params [lmap code $levels name {level0 level1 level2} {format "%s=%.9e" $name [expr {($code + 0.5) * $measure::lsb}]}]
-    set deck [list "adc_levels run $index, levels $levels" ".include $header" ".include $netlist" ".include $stdcells" {*}$body ".param [join $params]" ".end"]
     set file [open [file join $place run.sp] w]
-    puts $file [join $deck \n]
+    puts $file [join $lines \n]
     close $file
     cd $place
     set channel [open "|ngspice -b run.sp 2>@1" r]
-    cd $root
+    cd $::root
     fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $index $channel [open [file join $place run.log] w]]
-    incr running
+    fileevent $channel readable [list collect $place $channel [open [file join $place run.log] w]]
+    incr ::running
 }
-while {$running > 0} {
-    vwait running
-}
-set wall [expr {([clock milliseconds] - $started) / 60000.0}]
 
-set conversions {}
-set power 0.0
-set cpu 0.0
-foreach levels $runs {
-    set index [llength $conversions]
-    set place [file join $folder run[expr {$index / 3}]]
+proc wait_all {} {
+    while {$::running > 0} {
+        vwait ::running
+    }
+}
+
+proc check_log {place} {
     set log [file join $place run.log]
     set text [expr {[file readable $log] ? [read_file $log] : ""}]
+    if {$text eq ""} {
+        lappend ::failures "[file tail $place]: no log"
+    }
     foreach pattern {{(?m)^\s*(Error|Fatal)\M.*$} {Timestep too small.*} {simulation\(s\) aborted}} {
         if {[regexp -nocase $pattern $text found]} {
-            lappend failures "[file tail $place]: [string range $found 0 160]"
+            lappend ::failures "[file tail $place]: [string range $found 0 160]"
         }
     }
-    if {[llength $failures]} {
-        break
+}
+
+proc give_up {} {
+    if {[llength $::failures]} {
+        puts stderr [join $::failures \n]
+        exit 1
     }
+}
+
+set failures {}
+set running 0
+
+# whole converter, logic co-simulated
+set started [clock milliseconds]
+set body [deck_body adc_levels.sp]
+set index -1
+foreach levels $runs {
+    incr index
+    set params [lmap code $levels name {level0 level1 level2} {format "%s=%.9e" $name [expr {($code + 0.5) * $measure::lsb}]}]
+    launch [file join $folder run$index] [list "adc_levels run $index, levels $levels" ".include $header" ".include $netlist" ".include $stdcells" {*}$body ".param [join $params]" ".end"]
+}
+wait_all
+set wall [expr {([clock milliseconds] - $started) / 60000.0}]
+foreach index {0 1 2 3} {
+    check_log [file join $folder run$index]
+}
+give_up
+
+# kit-cell logic alone, on the comparator edges of each run
+set started [clock milliseconds]
+set body [deck_body adc_levels_logic.sp]
+foreach index {0 1 2 3} {
+    set table [measure::read_table [file join $folder run$index adc_levels.txt]]
+    set sources {}
+    foreach name {cmp rdy} {
+        set points [measure::logic_pwl $table $name $vdd 1e-9 $stop]
+        lappend sources "v$name ${name}_s 0 pwl([join $points])"
+    }
+    launch [file join $folder logic$index] [list "adc_levels logic run $index" ".include $header" ".include $stdcells" {*}$body {*}$sources ".end"]
+}
+wait_all
+set logic_wall [expr {([clock milliseconds] - $started) / 60000.0}]
+foreach index {0 1 2 3} {
+    check_log [file join $folder logic$index]
+}
+give_up
+
+# conversions, top-plate excursions and power
+set conversions {}
+set analog_power 0.0
+set logic_power 0.0
+set cpu 0.0
+set top_low {}
+set top_high {}
+foreach index {0 1 2 3} {
+    set place [file join $folder run$index]
+    set log [file join $place run.log]
     set table [measure::read_table [file join $place adc_levels.txt]]
     set found [measure::conversions $table $vdd]
     if {[llength $found] != 3} {
-        error "[file tail $place] gave [llength $found] conversions, expected 3"
+        error "run$index gave [llength $found] conversions, expected 3"
     }
     lappend conversions {*}$found
+
+    # from the end of tracking to its start after the last decision
+    set half [expr {$vdd / 2.0}]
+    set samples [measure::crossings $table trk $half fall]
+    set releases [measure::crossings $table trk $half rise]
+    foreach conversion $found {
+        set sample {}
+        foreach time $samples {
+            if {$time < [lindex $conversion 0]} {
+                set sample $time
+            }
+        }
+        set release {}
+        foreach time $releases {
+            if {$time > $sample} {
+                set release $time
+                break
+            }
+        }
+        if {$release eq {}} {
+            error "run$index: tracking never started again after [format %.3g $sample] s"
+        }
+        lassign [measure::extremes $table top $sample $release] low high
+        if {$top_low eq {} || $low < $top_low} {
+            set top_low $low
+        }
+        if {$top_high eq {} || $high > $top_high} {
+            set top_high $high
+        }
+    }
+
     set supplies [list $vdd [measure::log_value $log ivdd_avg] $vref [measure::log_value $log ivref_avg]]
-    set power [expr {$power + [measure::power_uw $supplies] / [llength $runs]}]
-    set cpu [expr {$cpu + [measure::log_value $log {Total analysis time \(seconds\)}] / 60.0}]
-}
-if {[llength $failures]} {
-    puts stderr [join $failures \n]
-    exit 1
+    set analog_power [expr {$analog_power + [measure::power_uw $supplies] / 4.0}]
+    set logic_log [file join $folder logic$index run.log]
+    set logic_power [expr {$logic_power + [measure::power_uw [list $vdd [measure::log_value $logic_log ilogic_avg]]] / 4.0}]
+    foreach path [list $log $logic_log] {
+        set cpu [expr {$cpu + [measure::log_value $path {Total analysis time \(seconds\)}] / 60.0}]
+    }
 }
 
 # conversions 0, 3, 6 and 9 are the frames that carry history, 0 is also the first after reset
@@ -124,6 +209,11 @@ lassign [lindex $conversions 0] time input code
 puts [format "first_frame_error_lsb = %.3f" [measure::error_lsb $input $code]]
 puts [format "worst_error_lsb = %.3f" [expr {abs([measure::worst_error $levels])}]]
 puts [format "descents = %d" [measure::descents $levels]]
-puts [format "power_uw = %.3f" $power]
+puts [format "analog_power_uw = %.3f" $analog_power]
+puts [format "logic_power_uw = %.3f" $logic_power]
+puts [format "power_uw = %.3f" [expr {$analog_power + $logic_power}]]
+puts [format "top_min_mv = %.1f" [expr {1000 * $top_low}]]
+puts [format "top_over_vdd_mv = %.1f" [expr {1000 * ($top_high - $vdd)}]]
 puts [format "cpu_minutes = %.1f" $cpu]
 puts [format "wall_minutes = %.1f" $wall]
+puts [format "logic_wall_minutes = %.1f" $logic_wall]

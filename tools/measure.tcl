@@ -199,3 +199,56 @@ proc measure::log_value {path name} {
     }
     return $found
 }
+
+# lowest and highest value of a column over a window of time, ends included
+proc measure::extremes {table name from to} {
+    lassign $table names rows
+    set index [column $table $name]
+    set low {}
+    set high {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $from || $time > $to} continue
+        set value [lindex $row $index]
+        if {$low eq {} || $value < $low} {
+            set low $value
+        }
+        if {$high eq {} || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq {}} {
+        error "no point of $name between $from and $to"
+    }
+    return [list $low $high]
+}
+
+# pwl points that copy a logic column up to stop, each crossing of vdd/2 redrawn as an edge of
+# width centred on it
+proc measure::logic_pwl {table name vdd width stop} {
+    set half [expr {$vdd / 2.0}]
+    set start [value_at $table $name 0]
+    set level [expr {$start > $half ? $vdd : 0.0}]
+    set edges {}
+    foreach time [crossings $table $name $half rise] {
+        lappend edges [list $time $vdd]
+    }
+    foreach time [crossings $table $name $half fall] {
+        lappend edges [list $time 0.0]
+    }
+    set points [list 0 $level]
+    set last 0.0
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge time next
+        if {$time + $width / 2.0 >= $stop} break
+        set begin [expr {$time - $width / 2.0}]
+        if {$begin <= $last} {
+            error "$name has edges closer than $width at $time"
+        }
+        lappend points $begin $level [expr {$time + $width / 2.0}] $next
+        set last [expr {$time + $width / 2.0}]
+        set level $next
+    }
+    lappend points $stop $level
+    return $points
+}

@@ -1,0 +1,61 @@
+adc_levels_logic: the kit-cell logic alone, driven as in one whole-converter run
+* tools/adc_levels.tcl adds the sources of cmp and rdy, each a pwl copy of the edges that the
+* comparator gave in the whole-converter run, and includes the models and cells ahead of it
+.include build/logic/sar_logic.spice
+
+vvdd vdd 0 {vdd}
+
+* clock, reset and start as in adc_levels
+.param period={1/600k}
+vclk clk_s 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+rclk clk_s clk 100
+vrst rst_s 0 pwl(0 0 2u 0 2.002u {vdd})
+rrst rst_s rst_n 1k
+vstart start_s 0 pwl(0 0 3u 0 3.002u {vdd})
+rstart start_s start 1k
+rcmp cmp_s cmp 100
+rrdy rdy_s rdy 100
+
+xlogic vdd 0 clk rst_n start cmp rdy trk smp d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp_clk
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic
+
+* next stages, estimated input and wire capacitance
+cl_cmp cmp 0 10f
+cl_rdy rdy 0 10f
+cl_trk trk 0 60f
+cl_smp smp 0 20f
+cl_d9 d9 0 12f
+cl_d8 d8 0 12f
+cl_d7 d7 0 12f
+cl_d6 d6 0 12f
+cl_d5 d5 0 12f
+cl_d4 d4 0 12f
+cl_d3 d3 0 12f
+cl_d2 d2 0 12f
+cl_d1 d1 0 12f
+cl_d0 d0 0 12f
+cl_cmp_clk cmp_clk 0 30f
+cl_code9 code9 0 5f
+cl_code8 code8 0 5f
+cl_code7 code7 0 5f
+cl_code6 code6 0 5f
+cl_code5 code5 0 5f
+cl_code4 code4 0 5f
+cl_code3 code3 0 5f
+cl_code2 code2 0 5f
+cl_code1 code1 0 5f
+cl_code0 code0 0 5f
+cl_done done 0 5f
+
+.option method=gear klu reltol=1e-4 vntol=5e-5 abstol=1e-11 rshunt=1e11
+
+.control
+set num_threads=1
+save i(vvdd)
+tran 10n 30u
+
+* power over the same frame as the whole-converter run
+meas tran ilogic_avg avg i(vvdd) from=10u to=30u
+rusage all
+.endc
+.end

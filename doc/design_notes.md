@@ -100,7 +100,7 @@ from reset and its first frame converts the level visited before its two counted
 every level keeps its predecessor of the order 16, 1008, 158, 866, 299, 725, 441, 583, and
 run 0's first frame is the first frame after reset.
 
-## Whole-converter run stops on the time step after clock edges (open)
+## Whole-converter run stops on the time step after clock edges (kit-cell logic)
 
 No run of adc_levels has yet reached its end. Every run stops with 'timestep too small' a
 little after a clock edge, mostly during the conversion of its first frame (14 to 30 us of
@@ -140,8 +140,32 @@ and so did a clock made by squaring a sine with two kit inverters, which sets no
 the DAC and its switches, reltol 1e-3, abstol 100 pA with vntol 100 uV, or no rshunt let that
 edge pass; the last three then stopped later in whole runs (above). A small deck of the kit's
 clock buffer and 22 flip-flops ran 40 us without a stop. The CI run of the bench's own options at
-all three corners stopped between 16.7 and 30 us in every run. The whole-converter rows stay
-open, not measured, in signoff/pending.
+all three corners stopped between 16.7 and 30 us in every run. The cause is still not found.
+
+The whole-converter runs now co-simulate the logic's rtl instead. rtl/sar_logic.sv is compiled
+by Icarus and runs inside ngspice through d_cosim, wrapped as a subcircuit with sar_logic's
+ports (benches/sar_logic_cosim.spice), so the top level is unchanged. A kit buffer loads each
+net that the logic reads (clk, rst_n, start, cmp, rdy) and feeds an adc_bridge, and each output
+of the rtl drives its net through a dac_bridge and a kit buffer, so the blocks see real edges
+and real drive. With this the first run of adc_levels at typ finished all of its three frames
+in about 13 min a run, four runs sharing the cores with three other simulations. Three traps
+were met on the way. Icarus needs a timescale in the compiled source, or every output of
+d_cosim stays at 0, so the Makefile compiles benches/timescale.v ahead of the rtl. The
+instance's nets map to the module's ports in declaration order, a vector's msb first. An
+adc_bridge with in_low below in_high passes an unknown state while its input crosses the band,
+which Verilog takes as a second rising edge (0 to x to 1), so the rdy-clocked registers
+advanced twice and bit 8 was skipped at mid-scale inputs. Every adc_bridge has one threshold,
+vdd/2.
+
+The kit-cell netlist stays verified at transistor level in two places. logic_spice runs it
+alone over one frame at every corner and checks its outputs. adc_levels runs it alone once
+more after each whole-converter run, driven by the cmp and rdy edges that the comparator gave
+in that run (each crossing redrawn as a 1 ns edge through 100 Ohm), and adds its supply power
+over the same frame to the converter's. Power is taken over the first whole frame of each of
+the four runs (10 to 30 us), because the kit-cell logic alone runs at about 10 s of CPU a
+microsecond and a later window would double its share of the CI time. The kit buffers at the boundary of the
+co-simulated logic draw from vdd in the whole-converter run as well, so the logic's output
+stage is counted twice in power_uw, which errs high.
 
 ## Whole-converter run simulated twice
 
