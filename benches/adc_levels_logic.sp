@@ -52,7 +52,7 @@ cl_done done 0 5f
 .control
 set num_threads=1
 save i(vvdd)
-tran 10n 30u
+tran 10n 30u 0 100n
 
 * power over the same frame as the whole-converter run
 meas tran ilogic_avg avg i(vvdd) from=10u to=30u

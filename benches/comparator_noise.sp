@@ -47,14 +47,27 @@ rbd bot_s bd 100
 xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd dac
 xsample vdd 0 smp vmid top hold sample_switch
 xcompare vdd 0 hold top clk q rdy comparator
-cq q 0 20f
-crdy rdy 0 20f
+
+* the logic's inputs on cmp and rdy, as the synthesised netlist connects them
+xload_o21ai load_o21ai q vdd vdd vdd 0 sg13g2_o21ai_1
+xload_mux7 load_mux7 0 q vdd vdd 0 sg13g2_mux2_1
+xload_mux6 load_mux6 0 q vdd vdd 0 sg13g2_mux2_1
+xload_mux5 load_mux5 0 q vdd vdd 0 sg13g2_mux2_1
+xload_mux4 load_mux4 0 q vdd vdd 0 sg13g2_mux2_1
+xload_mux3 load_mux3 0 q vdd vdd 0 sg13g2_mux2_1
+xload_mux2 load_mux2 0 q vdd vdd 0 sg13g2_mux2_1
+xload_mux1 load_mux1 0 q vdd vdd 0 sg13g2_mux2_1
+xload_mux0 load_mux0 0 q vdd vdd 0 sg13g2_mux2_1
+xload_nor2b load_nor2b q 0 vdd 0 sg13g2_nor2b_1
+xload_rdy load_rdy rdy vdd 0 sg13g2_buf_4
 
 * wire estimates as in the top level
 cw_vmid vmid 0 15f
 cw_hold hold 0 15f
 cw_smp smp 0 10f
 cw_clk clk 0 10f
+cw_q q 0 10f
+cw_rdy rdy 0 10f
 
 * at reltol 1e-4 the decisions on inputs under 0.2 mV were erratic, so 1e-5
 * a 1e15 ohm shunt on every node keeps a trial at the trip point from stopping on the time step at slow_cold
@@ -71,6 +84,9 @@ let lsb = 0.8/1024
 let half = supply/2
 let bracket = 9m
 let overdrive = 0.08m
+let drive = 2m
+let trip_mid = 0
+let share_mid = 0.5
 set worst_noise = 0
 set worst_decision = 0
 set worst_offset = 0
@@ -117,6 +133,10 @@ foreach tag 300 400 500
     destroy all
   end
   let trip = ($low_value + $high_value)/2
+  if $tag = 400
+    let trip_mid = trip
+    let share_mid = $share_value
+  end
   let offset_mv = 1e3*$share_value*trip
   echo offset_vmid{$tag}_mv = $&offset_mv
   echo share_vmid{$tag} = $share_value
@@ -172,6 +192,47 @@ foreach tag 300 400 500
   end
   destroy all
 end
+
+* q to rdy delay at vmid 0.4 V, 2 mV either side of the trip point: the first of three firings
+* leaves q low, the second decides a 1 after a 0 and the third a 0 after a 1
+alter vvmid dc = 0.4
+let b9_high = 0.4 + trip_mid + drive/share_mid
+let b9_low = 0.4 + trip_mid - drive/share_mid
+alter @vb9[pwl] = [ 0 0.4 0.15u 0.4 0.16u $&b9_high 0.44u $&b9_high 0.45u $&b9_low 0.64u $&b9_low 0.65u $&b9_high ]
+alter @vclk[pwl] = [ 0 0 0.3u 0 0.302u $&supply 0.4u $&supply 0.402u 0 0.5u 0 0.502u $&supply 0.6u $&supply 0.602u 0 0.7u 0 0.702u $&supply 0.8u $&supply 0.802u 0 ]
+delete all
+save v(q) v(rdy)
+tran 1n 0.85u 0 50n
+meas tran q_rise when v(q)=$&half rise=1 from=0.5u
+meas tran rdy_after_rise when v(rdy)=$&half rise=1 from=0.5u
+meas tran q_fall when v(q)=$&half fall=1 from=0.7u
+meas tran rdy_after_fall when v(rdy)=$&half rise=1 from=0.7u
+meas tran q_one find v(q) at=0.59u
+meas tran q_zero find v(q) at=0.79u
+let q_rdy_rise_ns = (rdy_after_rise - q_rise)*1e9
+let q_rdy_fall_ns = (rdy_after_fall - q_fall)*1e9
+let q_rdy_min_ns = q_rdy_rise_ns
+if q_rdy_fall_ns < q_rdy_rise_ns
+  let q_rdy_min_ns = q_rdy_fall_ns
+end
+if q_one < half
+  echo warning: the second firing did not decide a 1
+  let q_rdy_min_ns = 0
+end
+if q_zero > half
+  echo warning: the third firing did not decide a 0
+  let q_rdy_min_ns = 0
+end
+if q_rise > 0.6u
+  let q_rdy_min_ns = 0
+end
+if q_fall > 0.8u
+  let q_rdy_min_ns = 0
+end
+echo q_rdy_rise_ns = $&q_rdy_rise_ns
+echo q_rdy_fall_ns = $&q_rdy_fall_ns
+echo q_rdy_min_ns = $&q_rdy_min_ns
+destroy all
 
 let worst = abs($worst_offset)
 echo offset_mv = $&worst

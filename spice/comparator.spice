@@ -70,8 +70,14 @@ xr1n rdy_n hit_one vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p 
 xr2n rdy_n hit_zero vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xr1p rdy_mid hit_one vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 xr2p rdy_n hit_zero rdy_mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-xr3n rdy rdy_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
-xr3p rdy rdy_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+* rdy delay, 1.5 um long inverters for about 1.9 ns behind q at fast_hot, so that cmp has passed
+* the logic's mux2 and or2 and met setup before rdy clocks the registers
+xd1n rdy_late1 rdy_n vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xd1p rdy_late1 rdy_n vdd vdd sg13_lv_pmos w=0.3u l=1.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xd2n rdy_late2 rdy_late1 vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xd2p rdy_late2 rdy_late1 vdd vdd sg13_lv_pmos w=0.3u l=1.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xr3n rdy rdy_late2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+xr3p rdy rdy_late2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 
 * wire estimates
 cw_clk_n clk_n vss 3f
@@ -88,4 +94,6 @@ cw_q_n q_n vss 1f
 cw_hit_one hit_one vss 1f
 cw_hit_zero hit_zero vss 1f
 cw_rdy_n rdy_n vss 1f
+cw_rdy_late1 rdy_late1 vss 1f
+cw_rdy_late2 rdy_late2 vss 1f
 .ends comparator

@@ -132,10 +132,21 @@ foreach index {0 1 2 3} {
 }
 wait_all
 set logic_wall [expr {([clock milliseconds] - $started) / 60000.0}]
+
+# a logic run that stops leaves the conversions standing but gives no power; it is counted and
+# printed, and an own row fails on it
+set logic_stops {}
 foreach index {0 1 2 3} {
+    set before [llength $failures]
     check_log [file join $folder logic$index]
+    if {[llength $failures] > $before} {
+        lappend logic_stops logic$index
+    }
 }
-give_up
+if {[llength $logic_stops]} {
+    puts stderr "kit-cell logic alone:\n[join $failures \n]"
+}
+set failures {}
 
 # conversions, top-plate excursions and power
 set conversions {}
@@ -186,10 +197,11 @@ foreach index {0 1 2 3} {
 
     set supplies [list $vdd [measure::log_value $log ivdd_avg] $vref [measure::log_value $log ivref_avg]]
     set analog_power [expr {$analog_power + [measure::power_uw $supplies] / 4.0}]
-    set logic_log [file join $folder logic$index run.log]
-    set logic_power [expr {$logic_power + [measure::power_uw [list $vdd [measure::log_value $logic_log ilogic_avg]]] / 4.0}]
-    foreach path [list $log $logic_log] {
-        set cpu [expr {$cpu + [measure::log_value $path {Total analysis time \(seconds\)}] / 60.0}]
+    set cpu [expr {$cpu + [measure::log_value $log {Total analysis time \(seconds\)}] / 60.0}]
+    if {![llength $logic_stops]} {
+        set logic_log [file join $folder logic$index run.log]
+        set logic_power [expr {$logic_power + [measure::power_uw [list $vdd [measure::log_value $logic_log ilogic_avg]]] / 4.0}]
+        set cpu [expr {$cpu + [measure::log_value $logic_log {Total analysis time \(seconds\)}] / 60.0}]
     }
 }
 
@@ -210,8 +222,11 @@ puts [format "first_frame_error_lsb = %.3f" [measure::error_lsb $input $code]]
 puts [format "worst_error_lsb = %.3f" [expr {abs([measure::worst_error $levels])}]]
 puts [format "descents = %d" [measure::descents $levels]]
 puts [format "analog_power_uw = %.3f" $analog_power]
-puts [format "logic_power_uw = %.3f" $logic_power]
-puts [format "power_uw = %.3f" [expr {$analog_power + $logic_power}]]
+puts [format "logic_alone_stops = %d" [llength $logic_stops]]
+if {![llength $logic_stops]} {
+    puts [format "logic_power_uw = %.3f" $logic_power]
+    puts [format "power_uw = %.3f" [expr {$analog_power + $logic_power}]]
+}
 puts [format "top_min_mv = %.1f" [expr {1000 * $top_low}]]
 puts [format "top_over_vdd_mv = %.1f" [expr {1000 * ($top_high - $vdd)}]]
 puts [format "cpu_minutes = %.1f" $cpu]

@@ -206,3 +206,35 @@ about 0.12 nA of trim_mux leakage drawn from t16. The full scale of word 16 move
 at slow_cold and +0.152 mV at fast_hot against typ with either ladder, which is the buffer's
 offset. On one thread at typ, refbuf_step fell from 126 to 129 s to 77 to 82 s and trim_steps
 from 23 to 29 s to 19 to 20 s.
+
+## rdy ahead of cmp at the SAR registers
+
+rdy followed q by three gates, 0.16 ns at fast_hot and 0.30 ns at typ, while cmp reaches the
+rdy-clocked registers through a mux2 and an or2 and must then meet setup, so a decision that
+differed from the one before could be missed. Two inverters of 0.3 um by 1.5 um now sit between
+the hit detection and the rdy driver. They hold rdy 1.91 ns behind q at fast_hot, 2.12 ns at
+typ and 2.48 ns at slow_cold (comparator_noise, schematic). Inverters 1 um long gave 1.06 ns at
+fast_hot, too close to the 1 ns minimum. The decision time rose by about 2 ns and the energy per
+firing by 0.05 pJ at typ. comparator_noise measures the delay with the logic's own input cells
+on q and rdy (eight mux2, an o21ai and a nor2b on q, a buf_4 on rdy), which raised its run time
+from 31 s to 90 s at typ. A lighter load of one cell of each kind and 20 fF for the rest moved
+the offset search at vmid 0.4 V from 0.017 to 0.285 mV, so every cell is kept. logic_spice moves
+cmp only 1 ns ahead of rdy; with cmp 1 ns after rdy instead, d9 read wrong after the first rdy.
+
+## Slow logic bench
+
+The one-frame run of the kit-cell logic took over 4 minutes at typ. Its .tran 10n capped the
+step at 10 ns, every clock or control edge costs about 50 time points, and each point takes
+several evaluations of 1868 PSP transistors at about 10 ms each (95% of the time). A 100 ns
+maximum step and a lead-in one cycle shorter bring it to 260 s. reltol 1e-3 or trtol 20 halve
+the points but stop on the time step at a clock edge.
+
+## Kit-cell logic alone stops on the time step (open)
+
+With its own options, logic_spice stops with 'timestep too small' at the start of a clock edge
+at slow_cold (21.87 us) and fast_hot (28.53 us), while typ runs the whole frame with no failed
+check. The same stop came with a 10 ns maximum step (25.20 us at slow_cold), with the sparse
+solver in place of KLU (1.87 us) and with smooth sources that set no breakpoints (1.81 us, on a
+flat stretch 54 ns before a clock edge). This is the stop that halted the whole converter with
+the kit-cell logic, and its cause is not found. logic_spice_failures is open in signoff/pending
+at those two corners.
