@@ -103,6 +103,9 @@ cwd2 d2 0 12f
 cwd1 d1 0 12f
 cwd0 d0 0 12f
 
+* reservoir on vdac, as at the top level
+xreservoir vdac 0 cap_cmim w=81u l=81u
+
 .control
 set num_threads=1
 save vdac vtap vmid top

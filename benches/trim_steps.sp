@@ -58,6 +58,9 @@ cwvtap vtap 0 10f
 cwtrk trk 0 25f
 cwd dhi 0 120f
 
+* reservoir on vdac, as at the top level
+xreservoir vdac 0 cap_cmim w=81u l=81u
+
 .control
 set num_threads=1
 save vdac vtap t16 vref vdd#branch vref#branch

@@ -52,4 +52,7 @@ cw_d3 d3 vss 12f
 cw_d2 d2 vss 12f
 cw_d1 d1 vss 12f
 cw_d0 d0 vss 12f
+
+* reservoir on vdac, 9.8 pF, holds the msb plate near vdac while the other plates fall at sampling
+xreservoir vdac vss cap_cmim w=81u l=81u
 .ends conifer_adc

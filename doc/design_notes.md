@@ -238,3 +238,56 @@ solver in place of KLU (1.87 us) and with smooth sources that set no breakpoints
 flat stretch 54 ns before a clock edge). This is the stop that halted the whole converter with
 the kit-cell logic, and its cause is not found. logic_spice_failures is open in signoff/pending
 at those two corners.
+
+## Top plate below vss after sampling
+
+The first whole-converter run with the co-simulated logic (adc_levels at typ, schematic, before
+the fix below) read 17 for code 16, 1005 for 1008, 159 for 158, 865 for 866 and 300 for 299,
+with the top plate down to -244 mV and vdac down to 0.60 V. Near full scale the top plate's
+final value after the MSB trial is only 10 to 40 mV above vss, and the MSB trial draws about
+1.2 pC from vdac while the other plates fall. The MSB plate, floating between its switches,
+followed the top plate down to 0.18 V, vdac dipped, and the junctions on the top plate
+conducted.
+
+A 9.8 pF reservoir on vdac and a four times wider MSB vdac switch alone still gave -273 mV in
+top_plate at typ, with the MSB plate at 0.18 V. The MSB's own delay chain was slowed by its
+20 um vin-gate drivers on late1, so its vdac switch closed about 4 ns after the vss switches of
+the small bits. late1 now drives a minimum inverter in every bit, and the vss switches close on
+their own enable two stages after the vdac switches (they still open at once on trk). That left
+-37 mV at typ and -104 mV at slow_cold for 0.8 V at trim word 0, because at slow_cold the 16 um
+PMOS, with 0.78 V of gate drive, could not follow plates that fell within 2 ns. A slower
+pull-up on the vss switch gate (0.3/3 um) still gave -80 mV. vss switches of units*1n (0.5 um
+at the MSB), which let the plates fall over about 10 ns, give -16 mV at slow_cold and -26 mV at
+fast_hot. A 5 pF reservoir gave -30 and -45 mV, so 9.8 pF is kept. The top-plate rows hold the
+lowest top plate to -50 mV and the highest to vdd + 50 mV at every corner.
+
+## Reference buffer with the reservoir
+
+With R8 gm6 at its new target (CL + Cc)/Cc = 6 (M8 12 um), buffer_settling_worst was 0.56 mV
+at typ. After the MSB kick (vdac at 0.69 V) vdac overshot by 37 mV, because R8 Cc, about
+190 ns, delays the Miller feedback. A smaller Cc (2.2 pF, unity gain at 0.70 MHz) and a larger
+tail (2.1 uA) each raised the overshoot to about 64 mV. R8 at 0.5 to 0.8 of the target cut it
+to about 8 mV. M8 of 15 um left 0.389 mV at slow_cold and 0.30 mV at fast_hot. M8 of 17 um
+with a tail of 1.8 uA gives 0.114 mV at worst, with a phase margin of 76 to 83 degrees. The
+nulling-resistor row now holds the ratio of R8 gm6 to (CL + Cc)/Cc, with CL measured from the
+load current on vdac, to 0.5 to 2, which is the old range of 1.5 to 6 about a target of 3. The
+ratio reads 0.58 to 0.83 at the corners.
+
+## Offset of the converter
+
+With the fixes above, adc_levels at typ (schematic) read every level within 1 LSB, but five of
+the twelve conversions read one code high (16 as 17 twice, 158 as 159, 866 as 867 twice) while
+the input at sampling sat 0.1 LSB above each code centre. The top plate less the hold node
+before each firing shows why. After the last decision it sits 0.75 to 1.0 mV below the value
+that the DAC and the sampled input give, except at code 1008, and the comparator in the
+converter trips between -0.4 and -1.2 mV of top less hold, not at the 0.05 mV that
+comparator_noise finds with its inputs held still. Both terms are under 1.5 LSB and partly
+cancel. top_plate at fast_hot showed top less hold drifting 0.77 mV over decisions 3 to 8 near
+full scale, the same at reltol 1e-5. Sub-threshold leakage of the top plate's sample-switch NMOS
+while the top plate sits near vss at 85 C is the likely part of it, since the hold switch has no
+voltage across it. Neither cause is confirmed or mended yet.
+
+The sampled input also sits 0.09 mV above the source (0.11 LSB). The vdac switches, now 33 um
+in all, leak about 90 nA from vdac into the bottom plates while they track, and that current
+returns through the 1 kOhm source. The error of a conversion is taken against the input node
+at sampling, so it does not enter the figures.
