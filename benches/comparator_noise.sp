@@ -73,7 +73,8 @@ cw_rdy rdy 0 10f
 * a 1e15 ohm shunt on every node keeps a trial at the trip point from stopping on the time step at slow_cold
 .option method=gear reltol=1e-5 noinit rshunt=1e15
 
-* q starts high, so that the decision trial flips it
+* the nodeset asks for q high, but the operating point leaves the sr latch balanced near 0.59 V
+* on both sides and q settles only when smp falls; the decision trial does not depend on it
 .nodeset v(xcompare.q_int)={vdd} v(xcompare.qb_int)=0 v(xnoise.q_int)={vdd} v(xnoise.qb_int)=0
 
 .csparam supply={vdd}

@@ -123,3 +123,82 @@ Cases of the second review
      - The model, the trim procedure and its known-answer tests must use it. None of them
        is built yet.
      - no
+
+Findings on the first landing
+-----------------------------
+
+The first cut was read as netlists and benches, and the first run of adc_levels was simulated.
+The changed plan that followed was read once more by arithmetic, with a small linear RC model of
+the plates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R9
+     - With the logic as kit-cell transistors, no whole-converter transient got past the third
+       comparator firing ('timestep too small' at 18.33 us at typ, with every node quiet).
+     - blocks every dc_levels row and power
+     - adc_levels co-simulates the logic's rtl in Icarus through d_cosim, with kit cells at the
+       boundary and every adc_bridge at one threshold. The kit-cell netlist is verified alone
+       by logic_spice, and runs alone on each run's comparator edges for its supply power.
+     - adc_levels and logic_spice at every corner.
+     - yes
+   * - R10
+     - The ladder's 1111 rppd units doubled the run time of every deck that carried them.
+     - CI budget
+     - See the design notes for the choice and its figures.
+     - the timed CI run; trim_steps at every corner
+     - yes
+   * - R11
+     - Near full scale the top plate went 0.24 V below vss for about 30 ns after sampling, and
+       code 1008 read 1005 at typ.
+     - blocks dc_levels_typical and dc_levels_corners
+     - A reservoir on vdac and a wider MSB vdac switch, so that the MSB trial's charge no
+       longer pulls vdac and the top plate down.
+     - top_plate at every corner; adc_levels prints the top plate's lowest and highest
+       voltage over its conversions.
+     - yes
+   * - R12
+     - No bench shows that refbuf comes up from a dead supply.
+     - start-up not shown
+     - refbuf_startup, a transient from 0 V with vdd and ibias ramped.
+     - refbuf_startup, an own row at every corner. Not built yet.
+     - no
+   * - R13
+     - rdy followed q by about 0.27 ns while cmp needs about 0.35 ns through a mux2 and an or2
+       to the rdy-clocked registers, so a changed decision could be missed.
+     - wrong codes while every row passes
+     - rdy trails q by at least 1 ns at fast_hot inside the comparator.
+     - comparator_noise prints the q-to-rdy delay of both polarities (own row q_rdy_delay);
+       logic_spice moves cmp only that minimum ahead of rdy. logic_flow is not built yet.
+     - partly
+   * - R14
+     - Whatever the order of the plates, the MSB trial near full scale takes about 1.2 pC from
+       vdac, so ordering alone leaves the top plate about 190 mV below vss.
+     - R11's row cannot pass by ordering
+     - The reservoir on vdac with a wider MSB vdac switch, the loop rerun for the new load.
+     - top_plate at 0.79 V, at 0.8 V with trim word 0 and near 0 V, every corner, with vdac's
+       minimum beside the top plate's.
+     - yes
+   * - R15
+     - The run times of the plan sum to about 245 CPU-minutes with the unit ladder, over the
+       30-minute aim on 8 cores.
+     - CI budget
+     - Benches kept to what their figures need; the ladder choice of R10.
+     - the timed CI run, recorded in the README
+     - yes
+   * - R16
+     - comparator_noise prints the absolute value of the worst offset within a bracket of
+       +-4.2 mV, so a mismatch row on it could not fail.
+     - mismatch row cannot fail
+     - A short deck at vmid 0.4 V printing the signed offset, bracketing +-10 mV and failing
+       on the bracket's edge.
+     - known-answer copies at about +6 mV and -3 mV. Not built yet.
+     - no
