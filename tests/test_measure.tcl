@@ -175,6 +175,28 @@ test extremes-empty {a window with no point fails} -body {
     measure::extremes [pulse_table] y 20e-6 30e-6
 } -returnCodes error -match glob -result {no point of y between *}
 
+# trk low from 1 to 3 us and from 5 to 7 us, a row every 0.1 us up to end
+proc track_table {end} {
+    set lines [list "time v(trk)"]
+    for {set step 0} {$step <= $end} {incr step} {
+        set low [expr {($step >= 10 && $step < 30) || ($step >= 50 && $step < 70)}]
+        lappend lines [list [expr {$step * 0.1e-6}] [expr {$low ? 0.0 : 1.2}]]
+    }
+    return [measure::read_table [makeFile [join $lines \n] track.txt]]
+}
+
+test windows-known {each sampling to the next tracking} -body {
+    lmap window [measure::conversion_windows [track_table 100] 1.2] {lmap time $window {format %.4g $time}}
+} -result {{9.5e-07 2.95e-06} {4.95e-06 6.95e-06}}
+
+test windows-open {a sampling that never ends fails} -body {
+    measure::conversion_windows [track_table 60] 1.2
+} -returnCodes error -match glob -result {trk fell at * and never rose}
+
+test windows-none {no sampling fails} -body {
+    measure::conversion_windows [track_table 5] 1.2
+} -returnCodes error -result {trk never fell}
+
 test logic-pwl-edges {rise then fall, each edge centred on its crossing} -body {
     lmap value [measure::logic_pwl [pulse_table] x 1.2 2e-9 10e-6] {format %.4g $value}
 } -result {0 0 9.49e-07 0 9.51e-07 1.2 2.949e-06 1.2 2.951e-06 0 1e-05 0}

@@ -165,28 +165,9 @@ foreach index {0 1 2 3} {
     }
     lappend conversions {*}$found
 
-    # from the end of tracking to its start after the last decision
-    set half [expr {$vdd / 2.0}]
-    set samples [measure::crossings $table trk $half fall]
-    set releases [measure::crossings $table trk $half rise]
-    foreach conversion $found {
-        set sample {}
-        foreach time $samples {
-            if {$time < [lindex $conversion 0]} {
-                set sample $time
-            }
-        }
-        set release {}
-        foreach time $releases {
-            if {$time > $sample} {
-                set release $time
-                break
-            }
-        }
-        if {$release eq {}} {
-            error "run$index: tracking never started again after [format %.3g $sample] s"
-        }
-        lassign [measure::extremes $table top $sample $release] low high
+    # from sampling to tracking again after the last decision
+    foreach window [measure::conversion_windows $table $vdd] {
+        lassign [measure::extremes $table top {*}$window] low high
         if {$top_low eq {} || $low < $top_low} {
             set top_low $low
         }

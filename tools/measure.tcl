@@ -200,6 +200,30 @@ proc measure::log_value {path name} {
     return $found
 }
 
+# from each fall of trk (sampling) to its next rise (tracking again after the last decision)
+proc measure::conversion_windows {table vdd} {
+    set half [expr {$vdd / 2.0}]
+    set releases [crossings $table trk $half rise]
+    set windows {}
+    foreach sample [crossings $table trk $half fall] {
+        set release {}
+        foreach time $releases {
+            if {$time > $sample} {
+                set release $time
+                break
+            }
+        }
+        if {$release eq {}} {
+            error "trk fell at $sample and never rose"
+        }
+        lappend windows [list $sample $release]
+    }
+    if {![llength $windows]} {
+        error "trk never fell"
+    }
+    return $windows
+}
+
 # lowest and highest value of a column over a window of time, ends included
 proc measure::extremes {table name from to} {
     lassign $table names rows
