@@ -186,15 +186,19 @@ proc track_table {end} {
 }
 
 test windows-known {each sampling to the next tracking} -body {
-    lmap window [measure::conversion_windows [track_table 100] 1.2] {lmap time $window {format %.4g $time}}
+    lmap window [measure::conversion_windows [track_table 100] 1.2 10e-6] {lmap time $window {format %.4g $time}}
 } -result {{9.5e-07 2.95e-06} {4.95e-06 6.95e-06}}
 
+test windows-until {a sampling after until is left out} -body {
+    lmap window [measure::conversion_windows [track_table 60] 1.2 4e-6] {lmap time $window {format %.4g $time}}
+} -result {{9.5e-07 2.95e-06}}
+
 test windows-open {a sampling that never ends fails} -body {
-    measure::conversion_windows [track_table 60] 1.2
+    measure::conversion_windows [track_table 60] 1.2 6e-6
 } -returnCodes error -match glob -result {trk fell at * and never rose}
 
 test windows-none {no sampling fails} -body {
-    measure::conversion_windows [track_table 5] 1.2
+    measure::conversion_windows [track_table 5] 1.2 1e-6
 } -returnCodes error -result {trk never fell}
 
 test logic-pwl-edges {rise then fall, each edge centred on its crossing} -body {

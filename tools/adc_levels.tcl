@@ -166,7 +166,7 @@ foreach index {0 1 2 3} {
     lappend conversions {*}$found
 
     # from sampling to tracking again after the last decision
-    foreach window [measure::conversion_windows $table $vdd] {
+    foreach window [measure::conversion_windows $table $vdd [lindex $found end 0]] {
         lassign [measure::extremes $table top {*}$window] low high
         if {$top_low eq {} || $low < $top_low} {
             set top_low $low

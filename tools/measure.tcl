@@ -200,12 +200,14 @@ proc measure::log_value {path name} {
     return $found
 }
 
-# from each fall of trk (sampling) to its next rise (tracking again after the last decision)
-proc measure::conversion_windows {table vdd} {
+# from each fall of trk (sampling) before until to its next rise (tracking again after the last
+# decision); a run may end while it samples a frame that it does not convert
+proc measure::conversion_windows {table vdd until} {
     set half [expr {$vdd / 2.0}]
     set releases [crossings $table trk $half rise]
     set windows {}
     foreach sample [crossings $table trk $half fall] {
+        if {$sample > $until} break
         set release {}
         foreach time $releases {
             if {$time > $sample} {
