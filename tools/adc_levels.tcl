@@ -2,9 +2,10 @@
 # adc_levels as four ngspice runs of three frames from reset, one thread each, run in parallel.
 # Each run's first frame carries the level visited before its two counted levels, so every
 # level keeps its predecessor of the order 16, 1008, 158, 866, 299, 725, 441, 583.
-# The whole-converter runs co-simulate the logic's rtl; the kit-cell logic then runs alone on
-# the comparator edges of each run, and its supply power over the same frame is added to the
-# converter's.
+# The whole-converter runs co-simulate the logic's rtl. At typ, where power is judged, the
+# kit-cell logic then runs alone on the comparator edges of each run, and its supply power over
+# the same frame is added to the converter's. At slow_cold it stops on the time step as the
+# whole converter did with it, so the other corners print the analog part alone.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -29,6 +30,7 @@ set netlist [environment SIGNOFF_NETLIST]
 set vdd [environment SIGNOFF_VDD]
 set vref [environment SIGNOFF_VREF]
 set stdcells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set corner [environment SIGNOFF_CORNER]
 set runs {{16 16 1008} {1008 158 866} {866 299 725} {725 441 583}}
 set stop 30e-6
 
@@ -119,34 +121,26 @@ foreach index {0 1 2 3} {
 give_up
 
 # kit-cell logic alone, on the comparator edges of each run
-set started [clock milliseconds]
-set body [deck_body adc_levels_logic.sp]
-foreach index {0 1 2 3} {
-    set table [measure::read_table [file join $folder run$index adc_levels.txt]]
-    set sources {}
-    foreach name {cmp rdy} {
-        set points [measure::logic_pwl $table $name $vdd 1e-9 $stop]
-        lappend sources "v$name ${name}_s 0 pwl([join $points])"
+set logic [expr {$corner eq "typ"}]
+if {$logic} {
+    set started [clock milliseconds]
+    set body [deck_body adc_levels_logic.sp]
+    foreach index {0 1 2 3} {
+        set table [measure::read_table [file join $folder run$index adc_levels.txt]]
+        set sources {}
+        foreach name {cmp rdy} {
+            set points [measure::logic_pwl $table $name $vdd 1e-9 $stop]
+            lappend sources "v$name ${name}_s 0 pwl([join $points])"
+        }
+        launch [file join $folder logic$index] [list "adc_levels logic run $index" ".include $header" ".include $stdcells" {*}$body {*}$sources ".end"]
     }
-    launch [file join $folder logic$index] [list "adc_levels logic run $index" ".include $header" ".include $stdcells" {*}$body {*}$sources ".end"]
-}
-wait_all
-set logic_wall [expr {([clock milliseconds] - $started) / 60000.0}]
-
-# a logic run that stops leaves the conversions standing but gives no power; it is counted and
-# printed, and an own row fails on it
-set logic_stops {}
-foreach index {0 1 2 3} {
-    set before [llength $failures]
-    check_log [file join $folder logic$index]
-    if {[llength $failures] > $before} {
-        lappend logic_stops logic$index
+    wait_all
+    set logic_wall [expr {([clock milliseconds] - $started) / 60000.0}]
+    foreach index {0 1 2 3} {
+        check_log [file join $folder logic$index]
     }
+    give_up
 }
-if {[llength $logic_stops]} {
-    puts stderr "kit-cell logic alone:\n[join $failures \n]"
-}
-set failures {}
 
 # conversions, top-plate excursions and power
 set conversions {}
@@ -179,7 +173,7 @@ foreach index {0 1 2 3} {
     set supplies [list $vdd [measure::log_value $log ivdd_avg] $vref [measure::log_value $log ivref_avg]]
     set analog_power [expr {$analog_power + [measure::power_uw $supplies] / 4.0}]
     set cpu [expr {$cpu + [measure::log_value $log {Total analysis time \(seconds\)}] / 60.0}]
-    if {![llength $logic_stops]} {
+    if {$logic} {
         set logic_log [file join $folder logic$index run.log]
         set logic_power [expr {$logic_power + [measure::power_uw [list $vdd [measure::log_value $logic_log ilogic_avg]]] / 4.0}]
         set cpu [expr {$cpu + [measure::log_value $logic_log {Total analysis time \(seconds\)}] / 60.0}]
@@ -203,8 +197,7 @@ puts [format "first_frame_error_lsb = %.3f" [measure::error_lsb $input $code]]
 puts [format "worst_error_lsb = %.3f" [expr {abs([measure::worst_error $levels])}]]
 puts [format "descents = %d" [measure::descents $levels]]
 puts [format "analog_power_uw = %.3f" $analog_power]
-puts [format "logic_alone_stops = %d" [llength $logic_stops]]
-if {![llength $logic_stops]} {
+if {$logic} {
     puts [format "logic_power_uw = %.3f" $logic_power]
     puts [format "power_uw = %.3f" [expr {$analog_power + $logic_power}]]
 }
@@ -212,4 +205,6 @@ puts [format "top_min_mv = %.1f" [expr {1000 * $top_low}]]
 puts [format "top_over_vdd_mv = %.1f" [expr {1000 * ($top_high - $vdd)}]]
 puts [format "cpu_minutes = %.1f" $cpu]
 puts [format "wall_minutes = %.1f" $wall]
-puts [format "logic_wall_minutes = %.1f" $logic_wall]
+if {$logic} {
+    puts [format "logic_wall_minutes = %.1f" $logic_wall]
+}

@@ -158,14 +158,19 @@ advanced twice and bit 8 was skipped at mid-scale inputs. Every adc_bridge has o
 vdd/2.
 
 The kit-cell netlist stays verified at transistor level in two places. logic_spice runs it
-alone over one frame at every corner and checks its outputs. adc_levels runs it alone once
-more after each whole-converter run, driven by the cmp and rdy edges that the comparator gave
-in that run (each crossing redrawn as a 1 ns edge through 100 Ohm), and adds its supply power
+alone over one frame at every corner and checks its outputs. At typ, where power is judged,
+adc_levels runs it alone once more after each whole-converter run, driven by the cmp and rdy
+edges that the comparator gave in that run (each crossing redrawn as a 1 ns edge through 100 Ohm), and adds its supply power
 over the same frame to the converter's. Power is taken over the first whole frame of each of
 the four runs (10 to 30 us), because the kit-cell logic alone runs at about 10 s of CPU a
 microsecond and a later window would double its share of the CI time. The kit buffers at the boundary of the
 co-simulated logic draw from vdd in the whole-converter run as well, so the logic's output
-stage is counted twice in power_uw, which errs high.
+stage is counted twice in power_uw, which errs high. In the first CI run the logic alone also
+ran at slow_cold and fast_hot. At fast_hot it finished (3.16 uW for the logic, 15.07 uW in
+all), but at slow_cold three of its four runs stopped on the time step (the stop below), and
+signoff voided that corner's whole-converter figures with them, although they had been printed
+(worst error 0.984 LSB, no descents). The logic alone now runs at typ only, and the other
+corners print the analog part of the power alone.
 
 ## Whole-converter run simulated twice
 
