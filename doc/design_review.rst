@@ -148,20 +148,25 @@ the plates.
      - adc_levels co-simulates the logic's rtl in Icarus through d_cosim, with kit cells at the
        boundary and every adc_bridge at one threshold. The kit-cell netlist is verified alone
        by logic_spice, and runs alone on each run's comparator edges for its supply power.
-     - adc_levels and logic_spice at every corner.
+     - adc_levels and logic_spice at every corner. logic_spice stops on the time step at
+       slow_cold and fast_hot, and is open.
      - yes
    * - R10
      - The ladder's 1111 rppd units doubled the run time of every deck that carried them.
      - CI budget
-     - See the design notes for the choice and its figures.
-     - the timed CI run; trim_steps at every corner
+     - The string outside the 31 tap units is drawn in 46 long units, with the end
+       resistances below and above t16 in the ratio of the resistance, so that t16 does not
+       move between the res corners. The ladder has 121 instances.
+     - the timed CI run; trim_steps prints tap16_error_lsb at every corner (own row
+       tap16_ratio)
      - yes
    * - R11
      - Near full scale the top plate went 0.24 V below vss for about 30 ns after sampling, and
        code 1008 read 1005 at typ.
      - blocks dc_levels_typical and dc_levels_corners
-     - A reservoir on vdac and a wider MSB vdac switch, so that the MSB trial's charge no
-       longer pulls vdac and the top plate down.
+     - A 9.8 pF reservoir on vdac, an MSB vdac switch four times wider, and vss switches that
+       close two stages after the vdac switches and let the plates fall over about 10 ns, so
+       that the MSB trial's charge no longer pulls vdac and the top plate down.
      - top_plate at every corner; adc_levels prints the top plate's lowest and highest
        voltage over its conversions.
      - yes
