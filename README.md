@@ -44,63 +44,87 @@ frame by logic_spice and on the comparator edges of each whole-converter run for
 
 ## Results
 
-Figures from the CI run of commit bee142c on 2026-12-25 (`.ci/run` on a fresh clone, which ran
-`signoff run signoff/conifer_adc.toml -j 8`; verdict SIGNOFF OPEN). Every figure is from the
-schematic: the SPICE netlists of this repository, with no layout drawn or extracted. Corners
-are typ (1.2 V, 27 C), slow_cold and fast_hot as the locked limits define them. Noise figures
-are estimates from .noise. Rows marked own are the project's, beside the specification's.
-A second CI run, of commit 8dba64a (the same circuits and benches, with this table and notes
-added), gave the same figures, the same adc_levels stops and SIGNOFF OPEN in 25 min 32 s,
-and so did a third, of commit 7700ce0 (adc_levels starting its transient inside .control),
-in about 24 minutes, with one transient solution in each adc_levels run log.
+Figures from the CI run of commit 226e1e2 on 2026-12-25 (`.ci/run` on a fresh clone with an
+empty HOME, which ran `signoff run signoff/conifer_adc.toml -j 8`; verdict SIGNOFF OPEN, exit 0,
+24 min 55 s in all). Every figure is from the schematic: the SPICE netlists of this repository,
+with no layout drawn or extracted. Corners are typ (1.2 V, 27 C), slow_cold and fast_hot as the
+locked limits define them. Noise figures are estimates from .noise. Rows marked own are the
+project's, beside the specification's. The commits after 226e1e2 change only documents and the
+wording of signoff/pending.
 
 | Row | Bench figure | Limit | typ | slow_cold | fast_hot | State |
 | --- | --- | --- | --- | --- | --- | --- |
-| buffer_phase_margin | refbuf_loop.phase_margin_deg | >= 55 deg | 90.2 | 92.6 | 87.9 | met |
-| buffer_settling | refbuf_step.error_mv | <= 0.4 mV | 0.147 | 0.146 | 0.059 | met |
-| buffer_settling_worst (own) | refbuf_step.error_worst_mv | <= 0.4 mV | 0.264 | 0.234 | 0.203 | met |
-| nulling_tracking (own) | refbuf_loop.rz_gm6 | 1.5 to 6 | 3.13 | 3.84 | 2.67 | met |
-| replica_headroom (own) | refbuf_loop.replica_headroom_mv | >= 100 mV | 303 | 244 | 371 | met |
-| trim_steps (own) | trim_steps.min_step_mv | >= 0.77 mV | 1.0307 | 1.0305 | 1.0304 | met |
-| trim_steps_largest (own) | trim_steps.max_step_mv | <= 1.29 mV | 1.0311 | 1.0306 | 1.0326 | met |
-| reference_noise (own) | refbuf_noise.noise_lsb | <= 0.10 LSB | 0.146 | 0.126 | 0.166 | unmet, open |
-| comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | 0.178 | 0.128 | 0.229 | met |
+| buffer_phase_margin | refbuf_loop.phase_margin_deg | >= 55 deg | 79.3 | 83.3 | 76.0 | met |
+| buffer_settling | refbuf_step.error_mv | <= 0.4 mV | 0.0212 | 0.0359 | 0.0281 | met |
+| buffer_settling_worst (own) | refbuf_step.error_worst_mv | <= 0.4 mV | 0.0268 | 0.1140 | 0.0199 | met |
+| nulling_tracking (own) | refbuf_loop.rz_gm6_ratio | 0.5 to 2 | 0.676 | 0.831 | 0.576 | met |
+| replica_headroom (own) | refbuf_loop.replica_headroom_mv | >= 100 mV | 305 | 245 | 373 | met |
+| trim_steps (own) | trim_steps.min_step_mv | >= 0.77 mV | 1.0309 | 1.0292 | 1.0331 | met |
+| trim_steps_largest (own) | trim_steps.max_step_mv | <= 1.29 mV | 1.0313 | 1.0293 | 1.0353 | met |
+| tap16_ratio (own) | trim_steps.tap16_error_lsb | -0.5 to 0.5 LSB | -0.033 | -0.008 | -0.037 | met |
+| reference_noise (own) | refbuf_noise.noise_lsb | <= 0.10 LSB | 0.134 | 0.117 | 0.152 | unmet, open (pending) |
+| top_plate_low (own) | top_plate.top_min_mv | >= -50 mV | -25.0 | -16.1 | -25.9 | met |
+| top_plate_high (own) | top_plate.top_over_vdd_mv | <= 50 mV | -326 | -216 | -407 | met |
+| comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | 0.178 | 0.128 | 0.229 | met (stretch) |
 | comparator_offset (own) | comparator_noise.offset_mv | <= 0.39 mV | 0.050 | 0.017 | 0.050 | met |
-| comparator_decision (own) | comparator_noise.decision_ns | <= 100 ns | 13.2 | 32.3 | 8.2 | met |
+| comparator_decision (own) | comparator_noise.decision_ns | <= 100 ns | 15.4 | 34.4 | 10.0 | met |
+| q_rdy_delay (own) | comparator_noise.q_rdy_min_ns | >= 1 ns | 2.12 | 2.48 | 1.91 | met |
 | hold_match (own) | hold_match.hold_ratio | 0.9 to 1.1 | 1.000 | 1.008 | 0.990 | met |
-| tracking_delay_spread (own) | tracking.delay_spread_ns | <= 10 ns | 0.34 | 3.71 | 0.14 | met |
-| dc_levels_typical | adc_levels.worst_error_lsb | <= 2 LSB | none | | | not measured, open |
-| dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | none | none | none | not measured, open |
-| dc_levels_ascending | adc_levels.descents | 0 | none | none | none | not measured, open |
-| power | adc_levels.power_uw | <= 20 uW | none | | | not measured, open |
+| tracking_delay_spread (own) | tracking.delay_spread_ns | <= 10 ns | 0.34 | 3.72 | 0.14 | met |
+| dc_levels_typical | adc_levels.worst_error_lsb | <= 2 LSB | 0.918 |  |  | met |
+| dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | 0.918 | 0.984 | 0.996 | met |
+| dc_levels_ascending | adc_levels.descents | 0 | 0 | 0 | 0 | met |
+| power | adc_levels.power_uw | <= 20 uW | 10.80 | | | met |
+| logic_spice_failures (own) | logic_spice.failures | 0 | 0 | stops | stops | open: stops on the time step at slow_cold and fast_hot |
 | model_agreement | adc_levels.model_difference_lsb | <= 1 LSB | | | | model not built, open |
 | sndr_worst_corner, trim_full_scale, logic_* | model_sine, trim, logic_bench, logic_flow | | | | | benches not built, open |
 
-The whole-converter bench adc_levels does not yet give a figure: every one of its ngspice
-runs stops with 'timestep too small' just after a clock edge, 16.7 to 30 us into the 72 us of
-its three frames, at every corner in the CI run. The cause is not found; the attempts are in
-doc/design_notes.md. Its rows, and every part not built yet, are listed in signoff/pending.
+The code read at each level of the whole-converter run (adc_levels, same CI run). The error of
+a conversion is its code minus v/LSB - 0.5, with v the input node at sampling, which sits about
+0.1 LSB above the level because the vdac switches leak about 90 nA into the bottom plates while
+they track.
+
+| Level | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| 16 | 17 | 17 | 17 |
+| 158 | 159 | 159 | 158 |
+| 299 | 299 | 300 | 299 |
+| 441 | 441 | 442 | 441 |
+| 583 | 583 | 584 | 583 |
+| 725 | 725 | 726 | 725 |
+| 866 | 867 | 867 | 866 |
+| 1008 | 1008 | 1009 | 1007 |
+
+Codes read one high where the input sits more than about 0.4 LSB above a transition, an offset
+that the design notes trace (section "Offset of the converter") and that is not mended yet. The
+top plate stayed between 4.4 mV and vdd - 277 mV over every conversion of adc_levels. Power at
+typ is 9.88 uW from the supply and reference pins in the whole-converter run (the bias current
+included) and 0.92 uW for the kit-cell logic alone on the same frames. The logic alone runs at
+typ only, where power is judged, because at slow_cold it stops on the time step (see
+logic_spice_failures); the analog part was 9.65 uW at slow_cold and 11.91 uW at fast_hot.
 
 Run times in the same CI run, wall clock with 8 cores shared by all benches (each ngspice run
-on one thread; adc_levels runs four ngspice runs in parallel, so the CI run had more runs than
-cores):
+on one thread; adc_levels runs four whole-converter runs in parallel, then at typ four runs of
+the logic alone, so the CI run had more runs than cores):
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 16 s | 30 s | 13 s |
-| refbuf_step | 548 s | 528 s | 585 s |
-| trim_steps | 123 s | 298 s | 132 s |
-| refbuf_noise | 21 s | 42 s | 18 s |
-| comparator_noise | 186 s | 221 s | 169 s |
-| hold_match | 2 s | 1 s | 2 s |
-| tracking | 59 s | 54 s | 58 s |
-| adc_levels, to its stop | 19 min | 18 min | 24 min |
+| refbuf_loop | 11 s | 16 s | 6 s |
+| refbuf_step | 177 s | 171 s | 195 s |
+| trim_steps | 67 s | 154 s | 48 s |
+| refbuf_noise | 13 s | 19 s | 7 s |
+| top_plate | 480 s | 477 s | 400 s |
+| comparator_noise | 200 s | 229 s | 193 s |
+| tracking | 19 s | 19 s | 20 s |
+| hold_match | 1 s | 0 s | 0 s |
+| logic_spice | 542 s | 385 s, to its stop | 499 s, to its stop |
+| adc_levels | 24.9 min | 21.1 min | 20.8 min |
 
-The budgets are 15 minutes a corner for the whole-converter run and 30 minutes for CI on 8
-cores. adc_levels went over its budget at every corner before it stopped, with 932 to 1440 s
-of ngspice elapsed time in each of its four runs. The CI run took 24 minutes 15 seconds in
-all, inside its budget only because adc_levels stops early. Single-thread times of the block
-benches on an idle machine were not recorded in this run.
+adc_levels used 98, 83 and 82 CPU-minutes at typ, slow_cold and fast_hot (ngspice analysis
+time, summed over its runs), against a budget of 15 minutes a corner. The CI run took 24 min
+55 s in all, inside its aim of 30 minutes on 8 cores. Single-thread times of the benches on an
+idle machine were not recorded; the design notes give the times that were measured on one
+thread while the benches were designed.
 
 ## Running
 
@@ -111,7 +135,8 @@ SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failur
 list of open items in signoff/pending.
 
 The whole converter at typical, after building the logic netlist and compiling the RTL for
-d_cosim (about 11 minutes on four threads, then 4 minutes for the kit-cell logic alone):
+d_cosim (about 11 minutes on four threads, then 4 minutes for the kit-cell logic alone, in a
+development run with other simulations sharing the cores):
 
     make all && signoff sim signoff/conifer_adc.toml adc_levels --corner typ -j 1
 
