@@ -32,6 +32,7 @@ set vref [environment SIGNOFF_VREF]
 set stdcells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set corner [environment SIGNOFF_CORNER]
 set runs {{16 16 1008} {1008 158 866} {866 299 725} {725 441 583}}
+# end of the kit-cell logic run, the tran of adc_levels_logic.sp
 set stop 30e-6
 
 # deck lines after the title, with whole paths for includes and the compiled rtl, less .end
