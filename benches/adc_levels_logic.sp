@@ -5,14 +5,7 @@ adc_levels_logic: the kit-cell logic alone, driven as in one whole-converter run
 
 vvdd vdd 0 {vdd}
 
-* clock, reset and start as in adc_levels
-.param period={1/600k}
-vclk clk_s 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
-rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 2u 0 2.002u {vdd})
-rrst rst_s rst_n 1k
-vstart start_s 0 pwl(0 0 3u 0 3.002u {vdd})
-rstart start_s start 1k
+.include benches/adc_levels_controls.spice
 rcmp cmp_s cmp 100
 rrdy rdy_s rdy 100
 

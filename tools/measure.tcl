@@ -90,6 +90,16 @@ proc measure::value_at {table name time} {
     error "time $time is past the end of the table"
 }
 
+# first of a sorted list of times that is later than time, empty if none
+proc measure::first_after {times time} {
+    foreach candidate $times {
+        if {$candidate > $time} {
+            return $candidate
+        }
+    }
+    return {}
+}
+
 # one entry a done pulse: {time input code}, the code read halfway through the pulse and the
 # input read where the last trk fall before it ended tracking
 proc measure::conversions {table vdd {bits {code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}}} {
@@ -99,13 +109,7 @@ proc measure::conversions {table vdd {bits {code9 code8 code7 code6 code5 code4 
     set samples [crossings $table trk $half fall]
     set result {}
     foreach rise $rises {
-        set fall {}
-        foreach time $falls {
-            if {$time > $rise} {
-                set fall $time
-                break
-            }
-        }
+        set fall [first_after $falls $rise]
         if {$fall eq {}} {
             error "done rose at $rise and never fell"
         }
@@ -208,13 +212,7 @@ proc measure::conversion_windows {table vdd until} {
     set windows {}
     foreach sample [crossings $table trk $half fall] {
         if {$sample > $until} break
-        set release {}
-        foreach time $releases {
-            if {$time > $sample} {
-                set release $time
-                break
-            }
-        }
+        set release [first_after $releases $sample]
         if {$release eq {}} {
             error "trk fell at $sample and never rose"
         }
