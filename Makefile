@@ -3,6 +3,12 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
 
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PYTHON_EXE ?= python3
+LAYOUT   := build/layout
+
 YOSYS    ?= yosys
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
@@ -10,10 +16,10 @@ VVP      ?= vvp
 
 LOGIC    := build/logic
 
-.PHONY: all logic netlists test test-logic test-measure clean
+.PHONY: all logic layout png netlists test test-measure test-logic test-comparator-offset test-layout-rules layout-rules crossings dac-mismatch clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: netlists logic layout
 
 logic: $(LOGIC)/sar_logic.spice $(LOGIC)/sar_logic.vvp
 
@@ -36,7 +42,24 @@ $(LOGIC)/sar_logic.vvp: benches/timescale.v rtl/sar_logic.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
 
-test: test-measure test-logic
+layout: $(LAYOUT)/refbuf.gds $(LAYOUT)/refbuf_pex.spice
+
+# magic stays at its prompt after a tcl error, so stdin is closed and the outputs are checked
+$(LAYOUT)/refbuf.gds $(LAYOUT)/refbuf_magic.spice &: scripts/refbuf_layout.tcl
+	mkdir -p $(LAYOUT)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/refbuf_layout.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	test -s $(LAYOUT)/refbuf.gds && test -s $(LAYOUT)/refbuf_magic.spice
+
+# the benches probe refbuf's devices by their schematic names
+$(LAYOUT)/refbuf_pex.spice: $(LAYOUT)/refbuf_magic.spice spice/refbuf.spice scripts/refbuf_pex.tcl
+	$(TCLSH) scripts/refbuf_pex.tcl spice/refbuf.spice $(LAYOUT)/refbuf_magic.spice $@
+
+png: doc/refbuf_layout.png
+
+doc/refbuf_layout.png: $(LAYOUT)/refbuf.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $(LYP) $@
+
+test: test-measure test-logic test-comparator-offset test-layout-rules layout-rules
 
 test-measure:
 	$(TCLSH) tests/test_measure.tcl
@@ -47,5 +70,25 @@ test-logic:
 	$(VVP) -n $(LOGIC)/tb_sar_logic.vvp | tee $(LOGIC)/tb_sar_logic.log
 	tail -n 1 $(LOGIC)/tb_sar_logic.log | grep -q ', 0 failed$$'
 
+# layouts with known answers, drawn at run time
+test-layout-rules:
+	$(PYTHON_EXE) tests/test_layout_rules.py
+
+# LU.b and the wide-metal spacing on the drawn reference buffer
+layout-rules: $(LAYOUT)/refbuf.gds
+	$(PYTHON_EXE) scripts/layout_rules.py $(LAYOUT)/refbuf.gds refbuf
+
+# known-answer copies of the comparator offset deck, simulated through signoff at typ
+test-comparator-offset:
+	$(TCLSH) tests/test_comparator_offset.tcl
+
+# block benches at the crossings of the corners, outside CI; writes doc/crossings.md
+crossings:
+	$(TCLSH) tools/crossings.tcl 6
+
+# dac weight error of every bit over 10 fixed seeds at typ; writes doc/dac_mismatch.md
+dac-mismatch:
+	$(TCLSH) tools/dac_mismatch.tcl signoff/sweeps/dac_mismatch.toml doc/dac_mismatch.md
+
 clean:
-	rm -rf build/logic
+	rm -rf build/logic build/layout

@@ -155,11 +155,11 @@ foreach signal trk smp done cmp_clk
   let counted = time[1,points-1] le count_stop
   let rises = mean((step gt 0.5)*counted)*length(step)
   let falls = mean((step lt -0.5)*counted)*length(step)
-  if rises ne expected
+  if abs(rises - expected) gt 0.5
     echo check failed: $signal rises $&rises times, not $&expected
     let failures = failures + 1
   end
-  if falls ne expected
+  if abs(falls - expected) gt 0.5
     echo check failed: $signal falls $&falls times, not $&expected
     let failures = failures + 1
   end

@@ -97,7 +97,7 @@ foreach word 0 31
   set rz$word = "$&rz"
   let load = imag(i(vsense)/v(vdac))/(2*pi*real(frequency))
   meas ac cl find load at=10k
-  let cc = @c.xdut.xcc.c1[capacitance]
+  let cc = @c.xdut.xcc1.c1[capacitance] + @c.xdut.xcc2.c1[capacitance] + @c.xdut.xcc3.c1[capacitance] + @c.xdut.xcc4.c1[capacitance]
   let ratio = rz/(1 + cl/cc)
   set ratio$word = "$&ratio"
   set cl$word = "$&cl"

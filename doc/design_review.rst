@@ -75,8 +75,11 @@ Findings on the plan
      - Planted faults on the dc_levels or trim rows would rerun 45 CPU-minutes each.
      - CI budget
      - Faults aim at short benches.
-     - One timed signoff run with every fault. The faults are not built yet.
-     - no
+     - One timed signoff run with every fault. The circuit fault in refbuf (M8's gate on d2,
+       caught by nulling_tracking on refbuf_loop) and the layout fault (M8 and M10 in the vdd
+       well, caught by LVS in the analog configuration) run in CI, whose time the README gives.
+       The model and logic faults are not built yet.
+     - partly
    * - R8
      - A 40 kOhm input gate gives a level-dependent input delay of about 0.2 us at
        slow_cold, about 3 LSB at 4.9 kHz, which a model without the input network misses.
@@ -173,9 +176,10 @@ the plates.
    * - R12
      - No bench shows that refbuf comes up from a dead supply.
      - start-up not shown
-     - refbuf_startup, a transient from 0 V with vdd and ibias ramped.
-     - refbuf_startup, an own row at every corner. Not built yet.
-     - no
+     - refbuf_startup, a transient from 0 V with vdd, vref and ibias ramped over 10 us, every
+       node starting at 0 V, with the DAC and reservoir on vdac.
+     - refbuf_startup at trim words 0 and 31, own row refbuf_startup (20 us) at every corner
+     - yes
    * - R13
      - rdy followed q by about 0.27 ns while cmp needs about 0.35 ns through a mux2 and an or2
        to the rdy-clocked registers, so a changed decision could be missed.
@@ -205,5 +209,8 @@ the plates.
      - mismatch row cannot fail
      - A short deck at vmid 0.4 V printing the signed offset, bracketing +-10 mV and failing
        on the bracket's edge.
-     - known-answer copies at about +6 mV and -3 mV. Not built yet.
-     - no
+     - comparator_offset prints the signed offset and no figure when the trip point lies on or
+       beyond the bracket; own row comparator_offset_sigma over fixed-seed samples. make test
+       runs known-answer copies with +6 mV, -3 mV, +12 mV and -12 mV in series with the hold
+       input.
+     - yes

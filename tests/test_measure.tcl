@@ -213,6 +213,23 @@ test logic-pwl-missing {an absent column fails} -body {
     measure::logic_pwl [pulse_table] z 1.2 2e-9 10e-6
 } -returnCodes error -result {no column z in the table}
 
+set sim_line "refbuf_loop ss_cold_bcs: phase_margin_deg=81.2, error_mv=0.01, q_one=1.08 and 7 more"
+test sim-stopped-none {a run that printed figures has no error, even a figure named error_mv} -body {
+    measure::sim_stopped $sim_line refbuf_loop ss_cold_bcs
+} -result {}
+
+test sim-stopped-known {a stopped run gives its error} -body {
+    measure::sim_stopped "top_plate ss_cold_bcs: ngspice: Timestep too small" top_plate ss_cold_bcs
+} -result {ngspice: Timestep too small}
+
+test sim-stopped-corner {another corner's line is not taken} -body {
+    measure::sim_stopped "top_plate ff_hot_low: ngspice: Timestep too small\ntop_plate ss_cold_bcs: top_min_mv=-12" top_plate ss_cold_bcs
+} -result {}
+
+test sim-stopped-missing {no line of the bench fails} -body {
+    measure::sim_stopped "" tracking ss_cold_bcs
+} -returnCodes error -result {no line of tracking at ss_cold_bcs}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -276,3 +276,21 @@ proc measure::logic_pwl {table name vdd width stop} {
     lappend points $stop $level
     return $points
 }
+
+# the error of a run that signoff sim reports as stopped in its 'BENCH CORNER: ...' line, or
+# nothing for a run that printed figures; the figures themselves are read from the run's log,
+# because the line shortens a figure printed many times and leaves out the rest
+proc measure::sim_stopped {text bench corner} {
+    set prefix "$bench $corner: "
+    foreach line [split $text \n] {
+        if {[string first $prefix $line] != 0} {
+            continue
+        }
+        set body [string range $line [string length $prefix] end]
+        if {[regexp {^ngspice: } $body]} {
+            return $body
+        }
+        return ""
+    }
+    error "no line of $bench at $corner"
+}

@@ -296,3 +296,209 @@ The sampled input also sits 0.09 mV above the source (0.11 LSB). The vdac switch
 in all, leak about 90 nA from vdac into the bottom plates while they track, and that current
 returns through the 1 kOhm source. The error of a conversion is taken against the input node
 at sampling, so it does not enter the figures.
+
+## Buffer settling at ff with wcs passives
+
+The crossings run (doc/crossings.md) found refbuf_step's MSB error at 0.46 mV in ff at 85 C
+with wcs passives, against 0.4 mV, while fast_hot read 0.03 mV. The MSB kick left vdac 7.7 mV
+high 0.2 us after the transition, and the error then fell with the loop's time constant of about
+0.33 us, so 1.2 us was not enough once the larger wcs capacitors met the fast corner's tail
+current. A tail of 3.8 um in place of 3 um (about 2.3 uA) raises the loop bandwidth by a fifth
+and brought the error there to 0.05 mV (schematic). The case is listed under crossings in
+signoff/pending until that corner is part of the locked limits.
+
+## Buffer offset under mismatch
+
+refbuf_offset reads vdac less vtap at word 16 from one operating point, and its row takes the
+sigma of 20 fixed-seed samples. With the first drawn buffer it read 1.33 mV over seeds 1 to 20
+but 1.65 mV over seeds 1 to 100, above the 1.5 mV budget, so the 20-seed row passed only by the
+draw. A linear fit of the 100 offsets on the devices' drawn parameters gave 0.83 and 0.82 mV
+from the input devices and 0.68 and 0.62 mV from the mirror. A threshold step in M3 or M4
+moves vdac by 1.8 times its size, because in weak inversion the mirror has 1.8 times the gm of
+the input pair. Input devices of twice the width (48 um2 each) and a mirror of twice the width
+(96 um2 each) bring it to 1.13 mV over 100 seeds. A mirror four times longer read 0.96 mV, but
+its pole took the phase margin to 64 degrees at fast_hot and left 0.45 mV of settling error at
+ff with wcs passives, so the wider mirror was taken. On the schematic the phase margin is then
+73.5, 78.8 and 69.3 degrees at typ, slow_cold and fast_hot, the input pair keeps 124 mV at
+slow_cold, and start-up takes 18.3 us at slow_cold.
+
+## Comparator offset under mismatch
+
+comparator_offset reads the signed offset at the top plate with the DAC and hold capacitor on
+the comparator's inputs. Over seeds 1 to 20 its sigma is 1.94 mV against the 2.0 mV budget
+(schematic, 22 s a sample). The input pair was sized for about 1.4 mV, and the rest comes from
+the latch and the two sample switches.
+
+## Edge counts in logic_spice
+
+At ff with 85 C and 1.08 V logic_spice reported six failed checks, each of the form 'trk rises
+1 times, not 1'. The count was a mean times a length, which came out a rounding step away from
+1, and the check compared it exactly. It now allows half a count either way.
+
+## Reference start-up
+
+refbuf_startup ramps vdd, vref and the bias current from 0 V over 10 us. Every node starts at
+0 V, with no operating point and no .nodeset, and the DAC with its switches and the reservoir
+sits on vdac. The buffer does not act until vdd is near 0.65 V. While vdd is still rising it
+overshoots vtap by up to 0.2 V, and it follows vtap from about 11 us. From then on vtap sets the
+time: it rises through the ladder and the mux into the 5 pF hold capacitor with a time constant
+of 1.4 us at typ and 1.7 us at slow_cold, and the buffer trails it by about 0.26 us. A 20 ns
+maximum step with reltol 1e-5 moved the figure by 1 ns. The bench prints startup_us only if vdac
+ends within 1 mV of vtap and vtap within 10 mV of its tap, and a copy with no bias current
+printed none. vmid was 0.18 V at 24 us at typ: its string and 50 pF decoupling have a time
+constant near 40 us, which no row covers, so the converter needs a few hundred microseconds
+after power-up before its first conversion.
+
+## Mismatch in the kit's models
+
+With samples, signoff loads the mismatch sections of the kit's corner libraries and sets the
+seed to the sample number. Every instance draws its own values, while copies made with m share
+one draw. The rppd mismatch multipliers are drawn about 1 rather than 0, so in each of four
+seeds the mean of 40 equal units sat 0.3 to 0.7% above nominal. Rows that take sigma about the
+mean do not see this.
+
+## Reference buffer layout
+
+The refbuf core is drawn by scripts/refbuf_layout.tcl from the kit's Magic generators. One
+substrate ring on vss holds the NMOS devices: the input pair as a column of ten units (dummy,
+ABBA ABBA, dummy), then MB, M5, M7 and M9. M3, M4 and M6 share an n-well tied to vdd, and M8 and
+M10 share one tied to the output. Drains rise on Metal2 to a bus above each gate contact, and
+sources fall to their ring. The nets meet on Metal4 trunks between the rows, reached by Metal3
+risers, and the script stops if two risers of different nets share a track. The script also
+extracts the flattened cell with capacitance only, and a second script names the extracted
+devices after the schematic, so that the benches can probe them. Both configurations sign off
+on that netlist, which signoff matches against the schematic.
+
+## Miller capacitor and second stage redrawn for the generators
+
+The kit's Magic generator draws a cap_cmim of at most 30 um a side, so the 46 um Miller
+capacitor became four 23 um units of the same area. M6's eleven fingers of 4.818 um are off the
+5 nm grid and are drawn 4.82 um wide (53.02 um in all), inside LVS's 1% tolerance. Each side of
+the input pair is one device of four fingers in the schematic, and the estimated wire loads were
+removed. On the schematic at typ the phase margin moved from 79.3 to 79.8 degrees and the
+settling errors from 0.021 to 0.032 mV (MSB) and from 0.027 to 0.015 mV (heaviest).
+
+## Metal2 on the dummies and beside M6's drain pin
+
+The first DRC run found four Metal2 areas of 0.138 um2 on the dummies' contact strips, against a
+minimum of 0.144 um2 (M2.d), and a Metal2 space of 0.14 um where a drain pin sat between two of
+M6's fingers (M2.b). The dummies' strips were widened to 0.3 um, and every drain pin now sits over
+a drain strip. Since the input units are 1.5 um wide, the dummies' strips meet the minimum area
+without the widening.
+
+## Layout drawn over the previous run
+
+The second run of the layout script loaded the refbuf.mag that the first run had saved and drew
+on top of it. inp and inn then carried two labels each, and LVS reported them open. The script
+now deletes its earlier outputs before it draws.
+
+## Undrawn cells in the analog configuration
+
+The analog configuration first listed ladder, trim_mux, dac, bit_switch and sample_switch
+without layouts, so that refbuf_loop could run there. DRC and LVS passed, but the phase-margin
+row failed because those cells had no layout. The configuration now runs refbuf_core_loop, in
+which the DAC's units, its vdac switches (with the vin gates and vss switches off) and the
+reservoir are kit devices of the same sizes. The tap comes from a source through 75 kOhm, and
+the top plate is held at vmid through 850 kOhm and the 50 pF decoupling. At typ it sees
+15.89 pF on vdac against 16.20 pF in refbuf_loop.
+
+## Device probes on the extracted buffer
+
+Magic numbers the devices that it extracts, so refbuf_loop's probes of M1 to M9 and of the
+Miller capacitor failed on the extracted netlist. The naming script merges the fingers and units
+of each schematic device into one instance of its name, with widths, junction areas and
+perimeters summed and ng set to the number of pieces. It keeps the two shorted dummies and every
+parasitic capacitor, sorted because Magic lists them in no fixed order. It reads the layout
+script's extraction of the Magic database, which gave 159 fF of wiring capacitance against
+156 fF from signoff's extraction of the GDS.
+
+## Layout fault stopped its own build
+
+With M8 and M10 drawn in the vdd well, the naming script found no device for M8 and the fault's
+build failed, which signoff does not count as a catch. The fault's build now remakes the GDS
+alone, and LVS reports vdd and out shorted.
+
+## Layout rules measured by the project
+
+scripts/layout_rules.py measures latch-up rule LU.b and the wide-metal spacing rules on the
+flattened layout of a block, beside the kit's KLayout deck, which is the sign-off DRC. The
+layers are those of the layer table of the SG13G2 layout rules (section 2). P-well, N+ active
+and the substrate tie are derived as the kit's deck derives them, except that a tie must be
+contacted. Every part of N+ active outside an n-well must lie within 20 um of a contacted P+ tap
+outside any n-well (section 7.2). The tie zone is the Minkowski sum of the ties with a
+256-sided polygon inscribed in the circle, so the check errs by at most 2 nm on the strict side,
+and the farthest distance is found by bisection to 5 nm.
+
+| Figure | Kit rule | Layer | Line wider than | Parallel run above | Space at least |
+| --- | --- | --- | --- | --- | --- |
+| metal1_wide_space | M1.e | Metal1 | 0.30 um | 1 um | 0.22 um |
+| metal1_wide_10um_space | M1.f | Metal1 | 10 um | 10 um | 0.60 um |
+| metalN_wide_space | Mn.e | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| metalN_wide_10um_space | Mn.f | Metal2 to Metal5 | 10 um | 10 um | 0.60 um |
+| topmetal2_wide_space | TM2.bR | TopMetal2 outside IND | 5 um | 50 um | 5 um |
+
+A wide line is what survives shrinking and regrowing by half the width, so a line exactly at
+the width is not wide. The space is measured between all metal of the layer and its wide lines,
+over a projection above the run, as in the kit's deck. The script exits 2 for a missing or
+unreadable file, for no single top cell, for a cell without Activ or Metal1, for N+ active with
+no contacted tie, and for any crash. TopMetal1 has no wide-spacing rule in the kit and is not
+checked, and fill shapes are left out as in the kit's rules.
+
+## LU.b in the kit's deck is looser than the specification
+
+The kit's deck grows the ties by 20 um in 0.5 um octagonal steps and flags only N+ shapes that do
+not touch that zone at all, and it counts a P+ tap without a contact as a tie. An N+ area 1 um
+wide whose far edge lies 21 um from the tie passes the kit's deck, and so does an N+ area whose
+only nearby tap has no contact. The project's script fails both. On the wide-metal rules the two
+agreed on all 20 test layouts.
+
+## A crash read as a violation
+
+The first version of the layout-rule script called a method that the klayout module does not
+have. Python's exit status for the uncaught exception was 1, the script's own code for a
+violated rule. Every exception now ends with status 2 (undecided).
+
+## LU.b on a partial layout
+
+A draft buffer layout with guard rings and no transistors had no N+ active outside its n-well,
+so LU.b had nothing to measure and passed. The script prints the N+ area and the number of ties
+beside the verdict, so that an empty pass can be seen.
+
+## Device-naming script ported to Tcl
+
+The Tcl port of the script that names the extracted devices at first differed from the first
+version on a drain perimeter written as "054", which a conditional expr returned as raw text and
+Tcl then read as octal 44. Every value is now parsed through one scan-based routine, and about
+1,600 altered extraction netlists gave the same output or failed in both. The first version also
+accepted an extraction cut off inside its capacitor list and wrote a netlist with parasitics
+missing, so the layout script has Magic close the extraction with .ends, and the naming script
+refuses a file without it. Magic crashes when HOME is unset, so the build needs HOME set, even
+to an empty folder.
+
+## Comparator offset search stopped on one seed
+
+Over seeds 1 to 100, comparator_offset stopped with 'timestep too small' at the sampling edge in
+two samples (21 and 99) when the deck sampled until 60 ns and fired at 0.2 us. With the timing of
+comparator_noise (sampling until 0.1 us, firing at 0.3 us) seed 21 runs through. Over the 98
+samples that ran, the sigma was 1.49 mV, against 1.94 mV over seeds 1 to 20.
+
+## Reference noise, later attempts
+
+The first attempt on reference_noise is recorded above. Four more, each with refbuf_noise on the
+schematic at typ unless it says otherwise:
+
+| Attempt | Change | noise_lsb |
+| --- | --- | --- |
+| 2 | tail 3.8 um (2.3 uA) alone | 0.136 (0.135 before) |
+| 3 | Miller capacitor doubled to 6.4 pF, tail doubled, M8 doubled to keep R8 gm6 on its target | 0.113 |
+| 4 | as 3, with input devices of twice the width and 9.8 pF on vtap in place of 5 pF | 0.098, 0.113 at fast_hot, 0.084 at slow_cold |
+| 5 | input devices and mirror of twice the width, tail 3.8 um (taken for offset and settling) | 0.125, 0.142 at fast_hot, 0.109 at slow_cold |
+
+A higher tail alone does nothing, because the noise bandwidth grows with gm1 while the density
+falls with it, so the buffer's thermal noise is set by kT/Cc with a factor for the mirror. The
+white density on vdac (73 to 104 nV per root hertz) dominates the flicker noise once the input
+devices are larger. Attempt 4 meets the budget at typ alone, costs 2.2 uW and about 5,000 um2 of
+capacitor, and drops rz_gm6_ratio to 0.496 at fast_hot, below its 0.5 limit, so it was not
+taken. Meeting 0.10 LSB at fast_hot would need a Miller capacitor near three times the present
+one with the tail and M8 scaled to match. The row stays unmet in signoff/pending with the figures
+of attempt 5.
