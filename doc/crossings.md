@@ -2,7 +2,7 @@
 
 Each block's shortest benches were run once at the crossings of the corners, outside CI, by
 `make crossings` (tools/crossings.tcl, configuration signoff/sweeps/crossings.toml) on the
-schematic of 200a316-dirty, 2026-12-26, in 13 min with 4 runs
+schematic of ff128c6-dirty, 2026-12-26, in 14 min with 6 runs
 at a time. Every figure is from the schematic. The crossings are:
 
 - ss_cold_bcs (ss, 1.08 V, -40 C, passives bcs)

@@ -205,7 +205,7 @@ three corners, as the unit string did. The other taps move by up to 0.05 LSB, an
 is 1.029 to 1.033 mV.
 
 trim_steps prints tap16_error_lsb, held by an own row to 0.5 LSB at every corner. It read
--0.032, -0.008 and -0.035 LSB at typ, slow_cold and fast_hot (schematic, helper runs of
+-0.032, -0.008 and -0.035 LSB at typ, slow_cold and fast_hot (schematic, development runs of
 trim_steps from the committed cells), within 0.0001 LSB of the unit string; most of it is
 about 0.12 nA of trim_mux leakage drawn from t16. The full scale of word 16 moves by -0.155 mV
 at slow_cold and +0.152 mV at fast_hot against typ with either ladder, which is the buffer's
