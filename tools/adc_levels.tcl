@@ -82,16 +82,25 @@ proc wait_all {} {
     }
 }
 
-proc check_log {place} {
+# the first error of a run's log, or nothing
+proc log_failure {place} {
     set log [file join $place run.log]
     set text [expr {[file readable $log] ? [read_file $log] : ""}]
     if {$text eq ""} {
-        lappend ::failures "[file tail $place]: no log"
+        return "[file tail $place]: no log"
     }
     foreach pattern {{(?m)^\s*(Error|Fatal)\M.*$} {Timestep too small.*} {simulation\(s\) aborted}} {
         if {[regexp -nocase $pattern $text found]} {
-            lappend ::failures "[file tail $place]: [string range $found 0 160]"
+            return "[file tail $place]: [string range $found 0 160]"
         }
+    }
+    return ""
+}
+
+proc check_log {place} {
+    set failure [log_failure $place]
+    if {$failure ne ""} {
+        lappend ::failures $failure
     }
 }
 
@@ -126,19 +135,61 @@ set logic [expr {$corner eq "typ"}]
 if {$logic} {
     set started [clock milliseconds]
     set body [deck_body adc_levels_logic.sp]
+    set sources {}
     foreach index {0 1 2 3} {
         set table [measure::read_table [file join $folder run$index adc_levels.txt]]
-        set sources {}
         foreach name {cmp rdy} {
             set points [measure::logic_pwl $table $name $vdd 1e-9 $stop]
-            lappend sources "v$name ${name}_s 0 pwl([join $points])"
+            dict lappend sources $index "v$name ${name}_s 0 pwl([join $points])"
         }
-        launch [file join $folder logic$index] [list "adc_levels logic run $index" ".include $header" ".include $stdcells" {*}$body {*}$sources ".end"]
     }
-    wait_all
+
+    # A run that stops on the time step at a clock edge is run again with the next of these
+    # option sets, in this order, and the first that reaches the end gives the power. Which run
+    # stops changes with the option set, and the runs that reach the end agree within 1%.
+    set option_sets {
+        {}
+        {{tran 10n 30u 0 100n} {tran 10n 30u 0 20n}}
+        {{vntol=5e-5 abstol=1e-11} {vntol=1e-6 abstol=1e-12}}
+        {{method=gear} {method=trap}}
+    }
+    set waiting {0 1 2 3}
+    set logic_place {}
+    set number 0
+    foreach changes $option_sets {
+        set lines [list {*}$body]
+        foreach {from to} $changes {
+            if {[lsearch -glob $lines "*$from*"] < 0} {
+                error "adc_levels_logic.sp has no '$from' to change"
+            }
+            set lines [lmap line $lines {string map [list $from $to] $line}]
+        }
+        foreach index $waiting {
+            set place [file join $folder logic$index[expr {$number ? "_options$number" : ""}]]
+            dict set logic_place $index $place
+            launch $place [list "adc_levels logic run $index, option set $number" ".include $header" ".include $stdcells" {*}$lines {*}[dict get $sources $index] ".end"]
+        }
+        wait_all
+        set stopped {}
+        foreach index $waiting {
+            set failure [log_failure [dict get $logic_place $index]]
+            if {$failure ne ""} {
+                lappend stopped $index
+                set failures [lsearch -all -inline -not -exact $failures "[file tail [dict get $logic_place $index]] exited with an error"]
+                puts "logic run $index stopped with option set $number, see [file tail [dict get $logic_place $index]]/run.log"
+            } else {
+                puts "logic_run${index}_option_set = $number"
+            }
+        }
+        set waiting $stopped
+        if {![llength $waiting]} {
+            break
+        }
+        incr number
+    }
     set logic_wall [expr {([clock milliseconds] - $started) / 60000.0}]
-    foreach index {0 1 2 3} {
-        check_log [file join $folder logic$index]
+    foreach index $waiting {
+        lappend failures "logic run $index stopped with every option set"
     }
     give_up
 }
@@ -175,7 +226,7 @@ foreach index {0 1 2 3} {
     set analog_power [expr {$analog_power + [measure::power_uw $supplies] / 4.0}]
     set cpu [expr {$cpu + [measure::log_value $log {Total analysis time \(seconds\)}] / 60.0}]
     if {$logic} {
-        set logic_log [file join $folder logic$index run.log]
+        set logic_log [file join [dict get $logic_place $index] run.log]
         set logic_power [expr {$logic_power + [measure::power_uw [list $vdd [measure::log_value $logic_log ilogic_avg]]] / 4.0}]
         set cpu [expr {$cpu + [measure::log_value $logic_log {Total analysis time \(seconds\)}] / 60.0}]
     }

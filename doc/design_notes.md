@@ -502,3 +502,19 @@ capacitor, and drops rz_gm6_ratio to 0.496 at fast_hot, below its 0.5 limit, so 
 taken. Meeting 0.10 LSB at fast_hot would need a Miller capacitor near three times the present
 one with the tail and M8 scaled to match. The row stays unmet in signoff/pending with the figures
 of attempt 5.
+
+## Kit-cell logic alone stopped at typ
+
+After the buffer was redrawn, one of the four kit-cell logic runs of adc_levels at typ (run 1)
+stopped with 'timestep too small' at 13.33 us, on a clock edge, and CI failed on dc_levels and
+power. The other three ran to the end, and the stop is the one of logic_spice at slow_cold and
+fast_hot (section "Kit-cell logic alone stops on the time step"), met now on new comparator
+edges. Rerun by hand with single changes to its options, run 1 stopped at the same instant
+with gmin 1e-10 or gear of order 2, at 15.8 us with reltol 1e-5 and at 23.3 us with trapezoidal
+integration, and ran to the end with a 20 ns maximum step or with vntol 1e-6 and abstol 1e-12.
+The same changes made other runs stop: with vntol 1e-6 runs 2 and 3 stopped at 5.0 us, with
+the 20 ns step runs 0 and 3. The supply current of the runs that ended agreed within 1%
+(0.761 to 0.769 uA). A 1e8 Ohm shunt on every node also ran through but drew 17 uA through the
+shunts, so it cannot give the power. adc_levels now reruns a stopped logic run with the next of
+a fixed list of option sets (the 20 ns step, then the tighter tolerances, then trapezoidal
+integration), prints which set each run took, and fails if a run stops with all of them.
