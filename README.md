@@ -20,6 +20,10 @@ ngspice's d_cosim, with kit cells at its boundary, because ngspice stops on the 
 the kit-cell logic in the whole converter. The kit-cell netlist is simulated alone, over one
 frame by logic_spice and on the comparator edges of each whole-converter run for its power.
 
+The core of the reference buffer is drawn (below), and every bench that carries refbuf
+simulates its extracted netlist. The other blocks are simulated as schematics with estimated
+wire loads.
+
 ```
             vref 1.1 V                              ibias (bench, from vdd)
                |                                        |
@@ -44,40 +48,55 @@ frame by logic_spice and on the comparator edges of each whole-converter run for
 
 ## Results
 
-Figures from the CI run of commit 0df8f7d on 2026-12-25 (`.ci/run` on a fresh clone with an
-empty HOME, which ran `signoff run signoff/conifer_adc.toml -j 8`; verdict SIGNOFF OPEN, exit 0,
-27 min 4 s in all). The CI run of 226e1e2, before two refactors of the bench files, gave the
-same figures in 24 min 55 s. Every figure is from the schematic: the SPICE netlists of this repository,
-with no layout drawn or extracted. Corners are typ (1.2 V, 27 C), slow_cold and fast_hot as the
-locked limits define them. Noise figures are estimates from .noise. Rows marked own are the
-project's, beside the specification's. The commits after 0df8f7d change only the README.
+Figures from the CI run of commit ba883fb on 2026-12-26 (`.ci/run` on a fresh clone with an
+empty HOME, which ran `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with
+`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 30 min 3 s in all). The source column
+says whether a figure comes from the schematic (the SPICE netlists of this repository with
+estimated wire loads) or, marked extracted refbuf, from a bench that simulates the drawn refbuf
+core from its extracted netlist with the other blocks as schematics. Corners are typ (1.2 V, 27 C), slow_cold and fast_hot as the locked limits define
+them. Noise figures are estimates from .noise. Rows marked own are the project's, beside the
+specification's. Mismatch rows take fixed seeds 1 to 20 at typ and are judged on one sigma
+about the mean.
 
-| Row | Bench figure | Limit | typ | slow_cold | fast_hot | State |
-| --- | --- | --- | --- | --- | --- | --- |
-| buffer_phase_margin | refbuf_loop.phase_margin_deg | >= 55 deg | 79.3 | 83.3 | 76.0 | met |
-| buffer_settling | refbuf_step.error_mv | <= 0.4 mV | 0.0212 | 0.0359 | 0.0281 | met |
-| buffer_settling_worst (own) | refbuf_step.error_worst_mv | <= 0.4 mV | 0.0268 | 0.1140 | 0.0199 | met |
-| nulling_tracking (own) | refbuf_loop.rz_gm6_ratio | 0.5 to 2 | 0.676 | 0.831 | 0.576 | met |
-| replica_headroom (own) | refbuf_loop.replica_headroom_mv | >= 100 mV | 305 | 245 | 373 | met |
-| trim_steps (own) | trim_steps.min_step_mv | >= 0.77 mV | 1.0309 | 1.0292 | 1.0331 | met |
-| trim_steps_largest (own) | trim_steps.max_step_mv | <= 1.29 mV | 1.0313 | 1.0293 | 1.0353 | met |
-| tap16_ratio (own) | trim_steps.tap16_error_lsb | -0.5 to 0.5 LSB | -0.033 | -0.008 | -0.037 | met |
-| reference_noise (own) | refbuf_noise.noise_lsb | <= 0.10 LSB | 0.134 | 0.117 | 0.152 | unmet, open (pending) |
-| top_plate_low (own) | top_plate.top_min_mv | >= -50 mV | -25.0 | -16.1 | -25.9 | met |
-| top_plate_high (own) | top_plate.top_over_vdd_mv | <= 50 mV | -326 | -216 | -407 | met |
-| comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | 0.178 | 0.128 | 0.229 | met (stretch) |
-| comparator_offset (own) | comparator_noise.offset_mv | <= 0.39 mV | 0.050 | 0.017 | 0.050 | met |
-| comparator_decision (own) | comparator_noise.decision_ns | <= 100 ns | 15.4 | 34.4 | 10.0 | met |
-| q_rdy_delay (own) | comparator_noise.q_rdy_min_ns | >= 1 ns | 2.12 | 2.48 | 1.91 | met |
-| hold_match (own) | hold_match.hold_ratio | 0.9 to 1.1 | 1.000 | 1.008 | 0.990 | met |
-| tracking_delay_spread (own) | tracking.delay_spread_ns | <= 10 ns | 0.34 | 3.72 | 0.14 | met |
-| dc_levels_typical | adc_levels.worst_error_lsb | <= 2 LSB | 0.918 |  |  | met |
-| dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | 0.918 | 0.984 | 0.996 | met |
-| dc_levels_ascending | adc_levels.descents | 0 | 0 | 0 | 0 | met |
-| power | adc_levels.power_uw | <= 20 uW | 10.80 | | | met |
-| logic_spice_failures (own) | logic_spice.failures | 0 | 0 | stops | stops | open: stops on the time step at slow_cold and fast_hot |
-| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB | | | | model not built, open |
-| sndr_worst_corner, trim_full_scale, logic_* | model_sine, trim, logic_bench, logic_flow | | | | | benches not built, open |
+| Row | Bench figure | Limit | Source | typ | slow_cold | fast_hot | State |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| buffer_phase_margin | refbuf_loop.phase_margin_deg | >= 55 deg | extracted refbuf | 73.3 | 78.7 | 69.2 | met |
+| buffer_settling | refbuf_step.error_mv | <= 0.4 mV | extracted refbuf | 0.0362 | 0.0862 | 0.0104 | met |
+| dc_levels_typical | adc_levels.worst_error_lsb | <= 2 LSB | extracted refbuf | 0.918 |  |  | met |
+| dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | extracted refbuf | 0.918 | 0.984 | 1.03 | met |
+| dc_levels_ascending | adc_levels.descents | <= 0 codes | extracted refbuf | 0 | 0 | 0 | met |
+| power | adc_levels.power_uw | <= 20 uW | extracted refbuf | 11.5 |  |  | met |
+| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB |  |  |  |  | not built, open (pending) |
+| comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | schematic | 0.178 | 0.128 | 0.229 | printed (stretch) |
+| trim_full_scale | trim.fs_error_after_lsb | <= 1.5 LSB |  |  |  |  | not built, open (pending) |
+| trim_full_scale_before | trim.fs_error_before_lsb | printed |  |  |  |  | not built (stretch) |
+| sndr_worst_corner | model_sine.sndr_db | >= 56 dB |  |  |  |  | not built, open (pending) |
+| sndr_typical_stretch | model_sine.sndr_db | >= 59 dB |  |  |  |  | not built (stretch) |
+| logic_bench | logic_bench.failures | <= 0 failures |  |  |  |  | not built, open (pending) |
+| logic_reset | logic_bench.reset_unknowns | <= 0 outputs |  |  |  |  | not built, open (pending) |
+| logic_setup_slack | logic_flow.setup_slack_ns | >= 0 ns |  |  |  |  | not built, open (pending) |
+| logic_hold_slack | logic_flow.hold_slack_ns | >= 0 ns |  |  |  |  | not built, open (pending) |
+| logic_route_violations | logic_flow.route_violations | <= 0 violations |  |  |  |  | not built, open (pending) |
+| trim_steps (own) | trim_steps.min_step_mv | >= 0.77 mV | extracted refbuf | 1.0289 | 1.0288 | 1.0327 | met |
+| trim_steps_largest (own) | trim_steps.max_step_mv | <= 1.29 mV | extracted refbuf | 1.0323 | 1.0289 | 1.0349 | met |
+| tap16_ratio (own) | trim_steps.tap16_error_lsb | -0.5 to 0.5 LSB | extracted refbuf | -0.0344 | -0.0088 | -0.0417 | met |
+| reference_noise (own) | refbuf_noise.noise_lsb | <= 0.10 LSB | extracted refbuf | 0.126 | 0.109 | 0.142 | unmet, open (pending) |
+| refbuf_startup (own) | refbuf_startup.startup_us | <= 20 us | extracted refbuf | 14.9 | 18.3 | 13.4 | met |
+| buffer_offset_sigma (own) | refbuf_offset.buffer_offset_mv | <= 1.5 mV | extracted refbuf | sigma 0.913 (mean 0.0633, 20 samples) |  |  | met |
+| ladder_tap_sigma (own) | ladder_tap.ladder_tap_mv | <= 1.0 mV | extracted refbuf | sigma 0.168 (mean 0.0047, 20 samples) |  |  | met |
+| buffer_settling_worst (own) | refbuf_step.error_worst_mv | <= 0.4 mV | extracted refbuf | 0.0628 | 0.377 | 0.0594 | met |
+| nulling_tracking (own) | refbuf_loop.rz_gm6_ratio | 0.5 to 2 | extracted refbuf | 0.678 | 0.832 | 0.578 | met |
+| replica_headroom (own) | refbuf_loop.replica_headroom_mv | >= 100 mV | extracted refbuf | 304.4 | 244.8 | 372.7 | met |
+| comparator_offset (own) | comparator_noise.offset_mv | <= 0.39 mV | schematic | 0.0502 | 0.0168 | 0.05 | met |
+| comparator_offset_sigma (own) | comparator_offset.offset_mv | <= 2.0 mV | schematic | sigma 1.94 (mean 0.146, 20 samples) |  |  | met |
+| comparator_decision (own) | comparator_noise.decision_ns | <= 100 ns | schematic | 15.4 | 34.4 | 10.0 | met |
+| hold_match (own) | hold_match.hold_ratio | 0.9 to 1.1 | schematic | 1.000 | 1.008 | 0.990 | met |
+| tracking_delay_spread (own) | tracking.delay_spread_ns | <= 10 ns | schematic | 0.341 | 3.72 | 0.144 | met |
+| q_rdy_delay (own) | comparator_noise.q_rdy_min_ns | >= 1 ns | schematic | 2.12 | 2.48 | 1.91 | met |
+| logic_spice_failures (own) | logic_spice.failures | <= 0 checks | schematic | 0 | stops | stops | open: stops on the time step |
+| top_plate_low (own) | top_plate.top_min_mv | >= -50 mV | extracted refbuf | -25.5 | -16.0 | -26.3 | met |
+| top_plate_high (own) | top_plate.top_over_vdd_mv | <= 50 mV | extracted refbuf | -326.5 | -216.5 | -407.8 | met |
+| buffer_phase_margin (refbuf.toml) | refbuf_core_loop.phase_margin_deg | >= 55 deg | extracted refbuf | 71.3 | 75.8 | 67.5 | met |
 
 The code read at each level of the whole-converter run (adc_levels, same CI run). The error of
 a conversion is its code minus v/LSB - 0.5, with v the input node at sampling, which sits about
@@ -88,48 +107,90 @@ they track.
 | --- | --- | --- | --- |
 | 16 | 17 | 17 | 17 |
 | 158 | 159 | 159 | 158 |
-| 299 | 299 | 300 | 299 |
-| 441 | 441 | 442 | 441 |
-| 583 | 583 | 584 | 583 |
-| 725 | 725 | 726 | 725 |
-| 866 | 867 | 867 | 866 |
-| 1008 | 1008 | 1009 | 1007 |
+| 299 | 300 | 300 | 299 |
+| 441 | 442 | 442 | 441 |
+| 583 | 584 | 584 | 584 |
+| 725 | 726 | 726 | 726 |
+| 866 | 867 | 867 | 867 |
+| 1008 | 1009 | 1009 | 1009 |
 
-Codes read one high where the input sits more than about 0.4 LSB above a transition, an offset
-that the design notes trace (section "Offset of the converter") and that is not mended yet. The
-top plate stayed between 4.4 mV and vdd - 277 mV over every conversion of adc_levels. Power at
-typ is 9.88 uW from the supply and reference pins in the whole-converter run (the bias current
-included) and 0.92 uW for the kit-cell logic alone on the same frames. The logic alone runs at
-typ only, where power is judged, because at slow_cold it stops on the time step (see
-logic_spice_failures); the analog part was 9.65 uW at slow_cold and 11.91 uW at fast_hot.
+Every level at typ and slow_cold, and most at fast_hot, read one code high. The input sits 0.6
+LSB above a transition at each level, so the converter carries an offset of about +0.4 LSB,
+which the design notes trace (section "Offset of the converter") and which is not mended yet.
+The redrawn buffer moved its own systematic offset from +0.19 to -0.20 mV at typ (trim_steps),
+which lowers vdac and adds about 0.25 LSB to it. The top plate stayed between 4.5 mV and
+vdd - 277 mV over every conversion of adc_levels. Power at typ is 10.61 uW from the supply and
+reference pins in the whole-converter run (the bias current included) and 0.92 uW for the
+kit-cell logic alone on the same frames. The logic alone runs at typ only, where power is judged;
+one of its four runs stopped on the time step with the deck's options and reached its end with
+the second of adc_levels' option sets (design notes, section "Kit-cell logic alone stopped at
+typ"). The analog part was 10.41 uW at slow_cold and 12.64 uW at fast_hot.
 
-Run times in the same CI run, wall clock with 8 cores shared by all benches (each ngspice run
-on one thread; adc_levels runs four whole-converter runs in parallel, then at typ four runs of
-the logic alone, so the CI run had more runs than cores):
+## Reference buffer layout
+
+![refbuf layout](doc/refbuf_layout.png)
+
+The core of refbuf is drawn by scripts/refbuf_layout.tcl from the kit's Magic device
+generators: the input pair as a column of ten 1.5 um by 8 um units (dummy, ABBA ABBA, dummy),
+the mirrors, M6's eleven fingers, the bias diode and sinks in one substrate ring, M8 beside the
+replica M10 in an n-well tied to the output, and the Miller capacitor as four 23 um cap_cmim
+units. The cell is 146.6 um by 54.6 um (8000 um2). In the CI run signoff/refbuf.toml (kind
+analog) found no DRC error in the kit's KLayout deck, an LVS match, and 200 fF of wiring in the
+capacitance-only extraction, and its row held the phase margin of the extracted core with the
+DAC and reservoir on vdac (refbuf_core_loop) to 67.5 degrees at the worst corner. The
+project's own script (scripts/layout_rules.py, run by `make test`) found the farthest N+ area
+13.2 um from a substrate tie (LU.b, 20 um) and no wide-metal spacing violation.
+
+## Mismatch, crossings and faults
+
+The DAC's bit weights over 10 fixed seeds (`make dac-mismatch`, doc/dac_mismatch.md) lie within
+the spread expected of independent 0.5% units. The block benches were run once at four
+crossings of the corners (`make crossings`, doc/crossings.md): every row held except
+logic_spice, which stops on the time step there as at slow_cold and fast_hot. The buffer's
+settling missed at ff with wcs passives before its tail was raised (design notes, section
+"Buffer settling at ff with wcs passives"); both cases are listed in signoff/pending under
+crossings.
+
+Two planted faults run in CI, each a patch applied to a copy: M8's gate wired to d2 in the
+schematic and the layout alike (tests/faults/refbuf_nulling_gate.patch), caught by
+nulling_tracking on the extracted buffer, and M8 and M10 drawn in the vdd n-well
+(tests/faults/refbuf_layout_shared_well.patch), caught by LVS in the analog configuration. The
+CI time above includes both. The model and logic faults are not built yet.
+
+Run times in the same CI run, wall clock from each run's deck to the end of its log, with
+8 cores shared by all benches (each ngspice run on one thread; adc_levels runs four
+whole-converter runs in parallel, then at typ the kit-cell logic runs, so the CI run had more
+runs than cores). Mismatch benches give the span of their 20 samples and the sum over them.
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 12 s | 20 s | 7 s |
-| refbuf_step | 196 s | 187 s | 210 s |
-| trim_steps | 85 s | 172 s | 61 s |
-| refbuf_noise | 16 s | 22 s | 7 s |
-| top_plate | 556 s | 562 s | 459 s |
-| comparator_noise | 217 s | 248 s | 218 s |
-| tracking | 21 s | 21 s | 20 s |
-| hold_match | 1 s | 1 s | 1 s |
-| logic_spice | 601 s | 419 s, to its stop | 557 s, to its stop |
-| adc_levels | 27.1 min | 23.4 min | 23.1 min |
+| refbuf_loop | 10 s | 17 s | 8 s |
+| refbuf_step | 159 s | 160 s | 167 s |
+| refbuf_startup | 32 s | 41 s | 26 s |
+| trim_steps | 97 s | 172 s | 63 s |
+| refbuf_noise | 13 s | 21 s | 8 s |
+| top_plate | 489 s | 508 s | 380 s |
+| comparator_noise | 178 s | 207 s | 177 s |
+| tracking | 19 s | 18 s | 17 s |
+| hold_match | 1 s | 0 s | 0 s |
+| logic_spice | 531 s | 373 s, to its stop | 496 s, to its stop |
+| adc_levels | 29.2 min | 21.9 min | 21.6 min |
+| comparator_offset, 20 samples | 204 s (995 s summed) | | |
+| refbuf_offset, 20 samples | 64 s (177 s summed) | | |
+| ladder_tap, 20 samples | 7 s (16 s summed) | | |
 
-adc_levels used 106, 92 and 91 CPU-minutes at typ, slow_cold and fast_hot (ngspice analysis
-time, summed over its runs), against a budget of 15 minutes a corner. The CI run took 27 min
-4 s in all, inside its aim of 30 minutes on 8 cores. Single-thread times of the benches on an
-idle machine were not recorded; the design notes give the times that were measured on one
-thread while the benches were designed.
+adc_levels used 100.5, 86.9 and 85.0 CPU-minutes at typ, slow_cold and fast_hot (ngspice
+analysis time of the runs that reached their end), against a budget of 15 minutes a corner; at
+typ 7.6 min of its wall time went to the kit-cell logic, one run of which ran twice. The CI run
+took 30 min 3 s in all with both planted faults, just over its aim of 30 minutes on 8 cores.
+Single-thread times of the benches on an idle machine were not recorded; the design notes give
+the times that were measured on one thread while the benches were designed.
 
 ## Running
 
 The machine must have ngspice, Yosys (with read_slang built in), Icarus Verilog, tclsh with
-tcllib, the IHP SG13G2 kit under PDK_ROOT, and signoff. signoff is the project's sign-off
+tcllib, Magic, a Python with KLayout's module as PYTHON_EXE, the IHP SG13G2 kit under
+PDK_ROOT, and signoff. signoff is the project's sign-off
 command and is a tool that the project needs. It is not part of this repository. Only
 SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failure is on the
 list of open items in signoff/pending.
@@ -140,9 +201,19 @@ development run with other simulations sharing the cores):
 
     make all && signoff sim signoff/conifer_adc.toml adc_levels --corner typ -j 1
 
-The project's own tests:
+The project's own tests, which include the known-answer copies of the comparator offset deck
+and the layout-rule script on its test layouts and on the drawn buffer:
 
     make test
+
+The reference buffer's layout, its extraction and the image in doc/ (`make all` builds the
+first two):
+
+    make layout png
+
+Runs outside CI, each writing its table into doc/:
+
+    make crossings dac-mismatch
 
 CI runs .ci/run, which installs what it uses, builds from source, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
@@ -155,8 +226,8 @@ CI runs .ci/run, which installs what it uses, builds from source, runs `make tes
 | spice/conifer_adc.spice | top level, included by the benches |
 | rtl/sar_logic.sv | SAR logic |
 | benches/ | ngspice decks run by signoff; sar_logic_cosim.spice wraps the RTL for d_cosim, adc_levels_logic.sp is the kit-cell logic alone that tools/adc_levels.tcl runs for its power, and adc_levels_controls.spice holds the clock, reset and start that both share |
-| tools/ | measurement code used by the benches |
-| scripts/ | generators and the synthesis script |
-| tests/ | the project's own tests, with their inputs in tests/cases |
-| signoff/ | signoff configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| tools/ | measurement code used by the benches, and the scripts of the crossings and DAC mismatch runs |
+| scripts/ | generators, the synthesis script, the refbuf layout script and the script that names its extracted devices after the schematic, the layout-rule script, and the layout image script |
+| tests/ | the project's own tests, with their inputs in tests/cases and the planted faults in tests/faults |
+| signoff/ | signoff configurations (conifer_adc of kind models, refbuf of kind analog), the locked limits and the list of open items; signoff/sweeps holds the configurations of the runs outside CI |
+| doc/ | design review, design notes, the crossings and DAC mismatch tables, and the layout image |
