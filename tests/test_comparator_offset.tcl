@@ -10,11 +10,18 @@ cd $root
 set work build/tests/comparator_offset
 file mkdir $work
 
+# the copies carry the shared inputs inline, with the shift on the comparator's hold input
 set deck [read [set channel [open benches/comparator_offset.sp]]]
 close $channel
+set inputs [read [set channel [open benches/comparator_inputs.spice]]]
+close $channel
+set include ".include benches/comparator_inputs.spice\n"
 set original "xcompare vdd 0 hold top clk q rdy comparator"
-if {[string first $original $deck] < 0} {
-    error "benches/comparator_offset.sp has no line '$original'"
+if {[string first $include $deck] < 0} {
+    error "benches/comparator_offset.sp does not include benches/comparator_inputs.spice"
+}
+if {[string first $original $inputs] < 0} {
+    error "benches/comparator_inputs.spice has no line '$original'"
 }
 
 set shifts {plus6 6m minus3 -3m beyond 12m beyond_low -12m}
@@ -23,8 +30,9 @@ set config [list "include = \"signoff/conifer_adc.limits.toml\"" "" \
     {cells = ["dac", "sample_switch", "comparator"]} \
     {schematic = "spice/{cell}.spice"}]
 foreach {name shift} $shifts {
-    set copy [string map [list $original \
-        "vshift hold_shifted hold dc $shift\nxcompare vdd 0 hold_shifted top clk q rdy comparator"] $deck]
+    set shifted [string map [list $original \
+        "vshift hold_shifted hold dc $shift\nxcompare vdd 0 hold_shifted top clk q rdy comparator"] $inputs]
+    set copy [string map [list $include $shifted] $deck]
     set channel [open $work/$name.sp w]
     puts -nonewline $channel $copy
     close $channel

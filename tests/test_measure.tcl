@@ -230,6 +230,14 @@ test sim-stopped-missing {no line of the bench fails} -body {
     measure::sim_stopped "" tracking ss_cold_bcs
 } -returnCodes error -result {no line of tracking at ss_cold_bcs}
 
+test read-file-known {a file's text read back whole} -body {
+    measure::read_file [makeFile "first line\nsecond line" read.txt]
+} -result "first line\nsecond line\n"
+
+test read-file-missing {a missing file fails} -body {
+    measure::read_file [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {no file *no_such_file.txt}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -16,13 +16,6 @@ proc environment {name} {
     return $::env($name)
 }
 
-proc read_file {path} {
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 set root [pwd]
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
@@ -37,7 +30,7 @@ set stop 30e-6
 
 # deck lines after the title, with whole paths for includes and the compiled rtl, less .end
 proc deck_body {name} {
-    set body [lrange [split [read_file [file join $::root benches $name]] \n] 1 end]
+    set body [lrange [split [measure::read_file [file join $::root benches $name]] \n] 1 end]
     return [lmap line $body {
         if {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] ne "absolute"} {
             set line ".include [file join $::root $path]"
@@ -85,7 +78,7 @@ proc wait_all {} {
 # the first error of a run's log, or nothing
 proc log_failure {place} {
     set log [file join $place run.log]
-    set text [expr {[file readable $log] ? [read_file $log] : ""}]
+    set text [expr {[file readable $log] ? [measure::read_file $log] : ""}]
     if {$text eq ""} {
         return "[file tail $place]: no log"
     }

@@ -9,13 +9,6 @@ set rows_from {signoff/conifer_adc.limits.toml signoff/conifer_adc.toml}
 set output doc/crossings.md
 set jobs [expr {[string is integer -strict [lindex $argv 0]] ? [lindex $argv 0] : 4}]
 
-proc read_file {path} {
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # the tables of one kind ([[bench]], [[spec]], [[corner]]) as dicts of their plain keys
 proc toml_tables {text kind} {
     set tables {}
@@ -41,7 +34,7 @@ proc toml_tables {text kind} {
     return $tables
 }
 
-set text [read_file $config]
+set text [measure::read_file $config]
 set benches [lmap table [toml_tables $text bench] {dict get $table name}]
 set corners [lmap table [toml_tables $text corner] {dict get $table name}]
 set corner_text [lmap table [toml_tables $text corner] {
@@ -53,7 +46,7 @@ set corner_text [lmap table [toml_tables $text corner] {
 # to typical alone are left out
 set rows {}
 foreach path $rows_from {
-    foreach row [toml_tables [read_file $path] spec] {
+    foreach row [toml_tables [measure::read_file $path] spec] {
         if {[dict exists $row samples] || [dict exists $row corners] || [dict exists $row stretch]} {
             continue
         }
@@ -82,10 +75,10 @@ if {[lindex $argv 0] ne "report"} {
         [string trim [exec git describe --always --dirty]]]
     close $channel
 }
-lassign [string trim [read_file build/crossings/run.txt]] minutes jobs started revision
+lassign [string trim [measure::read_file build/crossings/run.txt]] minutes jobs started revision
 set results {}
 foreach bench $benches {
-    dict set results $bench [read_file build/crossings/$bench.txt]
+    dict set results $bench [measure::read_file build/crossings/$bench.txt]
 }
 
 proc run_log {bench corner} {

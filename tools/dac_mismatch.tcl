@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/dac_mismatch.tcl ?config? ?table?
 
+source [file join [file dirname [info script]] measure.tcl]
+
 set config [expr {$argc > 0 ? [lindex $argv 0] : "signoff/conifer_adc.toml"}]
 set table [expr {$argc > 1 ? [lindex $argv 1] : "doc/dac_mismatch.md"}]
 set samples 10
@@ -10,23 +12,13 @@ set bits {9 8 7 6 5 4 3 2 1 0 d}
 set ratio_low 0.548
 set ratio_high 1.454
 
-proc read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 proc units {bit} {
     return [expr {$bit eq "d" ? 1 : 1 << $bit}]
 }
 
 # capacitance of every bit from one run's log, in fF
 proc plates {log} {
-    set text [read_file $log]
+    set text [measure::read_file $log]
     if {[regexp -nocase {\m(error|fatal)\M} $text]} {
         error "$log reports an error"
     }
@@ -55,13 +47,13 @@ proc simulate {arguments} {
 
 # every unit its own cap_cmim instance, since copies made with m share one draw
 set schematic ""
-regexp -line {^schematic\s*=\s*"([^"]+)"} [read_file $config] -> schematic
+regexp -line {^schematic\s*=\s*"([^"]+)"} [measure::read_file $config] -> schematic
 if {$schematic eq ""} {
     error "$config names no schematic"
 }
 set netlist [string map {\{cell\} dac} $schematic]
 set counts [dict create]
-foreach line [split [read_file $netlist] \n] {
+foreach line [split [measure::read_file $netlist] \n] {
     if {![regexp {^x\S*\s+top\s+b(\S+)\s+cap_cmim\s+(.*)$} $line -> bit parameters]} continue
     if {[regexp -nocase {\mm\s*=} $parameters]} {
         error "$netlist: '$line' is a copy made with m"
@@ -90,7 +82,7 @@ if {[llength $runs] != $samples} {
 set seeds {}
 set errors [dict create]
 foreach run [lsort -dictionary $runs] {
-    if {![regexp -line {^\.option seed=(\d+)\s*$} [read_file [file join $run run.sp]] -> seed]} {
+    if {![regexp -line {^\.option seed=(\d+)\s*$} [measure::read_file [file join $run run.sp]] -> seed]} {
         error "$run/run.sp sets no seed"
     }
     if {$seed in $seeds} {

@@ -4,6 +4,16 @@ namespace eval measure {
     variable lsb [expr {0.8 / 1024}]
 }
 
+proc measure::read_file {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 # table with a header line of vector names, one row of numbers a time point
 proc measure::read_table {path} {
     if {![file readable $path]} {
