@@ -15,11 +15,12 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 
 LOGIC    := build/logic
+MODEL    := build/model
 
-.PHONY: all logic layout png netlists test test-measure test-logic test-comparator-offset test-layout-rules layout-rules crossings dac-mismatch clean
+.PHONY: all logic model layout png netlists test test-measure test-model-params test-logic test-comparator-offset test-layout-rules test-sine-fit test-trim test-linearity test-model test-logic-flow layout-rules crossings flow dac-mismatch model-sweeps plots clean
 .DELETE_ON_ERROR:
 
-all: netlists logic layout
+all: netlists logic model layout
 
 logic: $(LOGIC)/sar_logic.spice $(LOGIC)/sar_logic.vvp
 
@@ -42,6 +43,13 @@ $(LOGIC)/sar_logic.vvp: benches/timescale.v rtl/sar_logic.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
 
+# the real-number model around the product's rtl
+model: $(MODEL)/model_run.vvp
+
+$(MODEL)/model_run.vvp: model/model_run.sv model/conifer_adc_model.sv rtl/sar_logic.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
+
 layout: $(LAYOUT)/refbuf.gds $(LAYOUT)/refbuf_pex.spice
 
 # magic stays at its prompt after a tcl error, so stdin is closed and the outputs are checked
@@ -56,19 +64,43 @@ $(LAYOUT)/refbuf_pex.spice: $(LAYOUT)/refbuf_magic.spice spice/refbuf.spice scri
 
 png: doc/refbuf_layout.png
 
+# the datasheet's curves, after make model-sweeps; needs gnuplot
+plots: all
+	$(TCLSH) scripts/datasheet_plots.tcl
+
 doc/refbuf_layout.png: $(LAYOUT)/refbuf.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $(LYP) $@
 
-test: test-measure test-logic test-comparator-offset test-layout-rules layout-rules
+test: test-measure test-model-params test-logic test-comparator-offset test-layout-rules layout-rules test-sine-fit test-trim test-linearity test-model test-logic-flow
 
 test-measure:
 	$(TCLSH) tests/test_measure.tcl
+
+test-model-params:
+	$(TCLSH) tests/test_model_params.tcl
 
 test-logic:
 	mkdir -p $(LOGIC)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(LOGIC)/tb_sar_logic.vvp tests/logic/tb_sar_logic.sv rtl/sar_logic.sv
 	$(VVP) -n $(LOGIC)/tb_sar_logic.vvp | tee $(LOGIC)/tb_sar_logic.log
 	tail -n 1 $(LOGIC)/tb_sar_logic.log | grep -q ', 0 failed$$'
+
+test-sine-fit:
+	$(TCLSH) tests/test_sine_fit.tcl
+
+test-trim:
+	$(TCLSH) tests/test_trim.tcl
+
+test-linearity:
+	$(TCLSH) tests/test_linearity.tcl
+
+# known answers of the model with ideal blocks
+test-model: $(MODEL)/model_run.vvp
+	$(TCLSH) tests/test_model.tcl
+
+# known-answer logs of the flow's timing and routing reports
+test-logic-flow:
+	$(TCLSH) tests/test_logic_flow.tcl
 
 # layouts with known answers, drawn at run time
 test-layout-rules:
@@ -90,5 +122,14 @@ crossings:
 dac-mismatch:
 	$(TCLSH) tools/dac_mismatch.tcl signoff/sweeps/dac_mismatch.toml doc/dac_mismatch.md
 
+# dnl and inl over 10 seeds at typ, sndr over frequency at each corner, and the transistor
+# tracking network against the model at slow_cold; writes doc/model_sweeps.md
+model-sweeps: all
+	$(TCLSH) tools/model_sweeps.tcl signoff/sweeps/model_sweeps.toml doc/model_sweeps.md
+
+# stock OpenROAD flow of sar_logic and its timing at the slow and fast corners, in build/flow
+flow:
+	$(TCLSH) tools/logic_flow.tcl
+
 clean:
-	rm -rf build/logic build/layout
+	rm -rf build/logic build/model build/layout

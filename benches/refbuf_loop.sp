@@ -107,6 +107,7 @@ foreach word 0 31
   let loop = v(vdac)/v(inn)
   let mag = db(loop)
   let ph = 180/pi*cph(loop)
+  wrdata loop_gain_word$word mag ph
   meas ac ugf when mag=0
   meas ac ph_ugf find ph when mag=0
   meas ac ph_dc find ph at=10

@@ -141,5 +141,11 @@ let error_mv = 1000*abs($v_msb - final_msb)
 let error_worst_mv = 1000*abs($v_heavy - final_heavy)
 echo error_mv = $&error_mv
 echo error_worst_mv = $&error_worst_mv
+
+* signed, vdac less its final value, for the model
+let error_signed_mv = 1000*($v_msb - final_msb)
+let error_worst_signed_mv = 1000*($v_heavy - final_heavy)
+echo error_signed_mv = $&error_signed_mv
+echo error_worst_signed_mv = $&error_worst_signed_mv
 .endc
 .end

@@ -26,10 +26,10 @@ Findings on the plan
      - blocks the dc_levels rows
      - The DAC holds still from the firing edge until rdy. Registers clocked by rdy set the
        decided bit and raise the next trial bit together.
-     - Icarus test of sar_logic (no d line moves between cmp_clk and rdy); adc_levels at
-       every corner with a level at code 583. The logic_bench row around the model is not
-       built yet.
-     - partly
+     - Icarus test of sar_logic (no d line moves between cmp_clk and rdy); logic_bench
+       checks the same around the model with a comparator that takes 100 ns, row logic_bench;
+       adc_levels at every corner with a level at code 583.
+     - yes
    * - R2
      - vmid was a tap of the trim string, so the tracking charge moved every trim tap
        (errors to -3 LSB at code 866 after a 142-code step).
@@ -52,9 +52,10 @@ Findings on the plan
      - wrong first code
      - The converter tracks while idle and after reset, and a frame after idle starts
        tracking at its first edge.
-     - Icarus test of sar_logic (reset released mid-frame, start toggled mid-frame, after
-       idle); adc_levels prints first_frame_error_lsb. The logic_bench row is not built yet.
-     - partly
+     - logic_bench around the model checks the first code after reset released mid-frame,
+       after start toggled mid-frame and after idle, row logic_bench; the Icarus test of
+       sar_logic does the same on the RTL alone; adc_levels prints first_frame_error_lsb.
+     - yes
    * - R5
      - The settling bench covered only the MSB transition, while clearing the MSB and
        raising bit 8 below 0.4 V draws 1.6 pC.
@@ -75,20 +76,23 @@ Findings on the plan
      - Planted faults on the dc_levels or trim rows would rerun 45 CPU-minutes each.
      - CI budget
      - Faults aim at short benches.
-     - One timed signoff run with every fault. The circuit fault in refbuf (M8's gate on d2,
-       caught by nulling_tracking on refbuf_loop) and the layout fault (M8 and M10 in the vdd
-       well, caught by LVS in the analog configuration) run in CI, whose time the README gives.
-       The model and logic faults are not built yet.
-     - partly
+     - One timed signoff run with every fault, the CI run on 8 cores, whose time the README
+       gives. The faults are M8's gate on d2 (caught by nulling_tracking on refbuf_loop), M8
+       and M10 in the vdd well (caught by LVS in the analog configuration), a dac generator
+       whose unit loop starts at 1 (caught by sndr_worst_corner on model_sine) and SAR
+       registers clocked by cmp_clk (caught by logic_bench).
+     - yes
    * - R8
      - A 40 kOhm input gate gives a level-dependent input delay of about 0.2 us at
        slow_cold, about 3 LSB at 4.9 kHz, which a model without the input network misses.
      - model passes while the circuit fails
      - The signal-dependent part of the input time constant stays under 10 ns at
        slow_cold, and the model takes the delay from a block run.
-     - tracking prints delay_spread_ns at every corner. The model and the make target that
-       compares it with the transistors are not built yet.
-     - partly
+     - tracking prints delay_spread_ns at every corner, and the model takes its delay at
+       nine input levels from the same deck at the same corner. make model-sweeps runs the
+       transistor input network on a 4.9 kHz sine at slow_cold at the model's own sampling
+       instants and compares its samples with the model's (doc/model_sweeps.md).
+     - yes
 
 Cases of the second review
 --------------------------
@@ -115,17 +119,20 @@ Cases of the second review
        take the SNDR below 56 dB while the model passes.
      - The model must add the reference noise from .noise, scaled by the code, and the
        kT/C noise of the DAC and hold capacitor.
-     - refbuf_noise runs .noise on ladder, trim_mux and refbuf with the DAC load at every
-       corner. The model is not built yet.
-     - partly
+     - The model draws a seeded gaussian on vdac at each firing, sized from the same
+       .noise run of ladder, trim_mux and refbuf at the corner, which enters in proportion to
+       the raised plates, and kT/C of the top plate and the hold capacitor at each sample;
+       model_sine prints the SNDR with them at every corner, and tests/test_model.tcl checks
+       the scale of both.
+     - yes
    * - C3
      - Full-scale error was measured from 0.8 V - 1.5 LSB, half an LSB from the ideal last
        transition of this DAC, whose dummy unit is never raised.
      - The ideal last transition is 0.8 V - 1 LSB (1023 LSB), as the conversion error
        already implies.
-     - The model, the trim procedure and its known-answer tests must use it. None of them
-       is built yet.
-     - no
+     - The trim procedure and the trim bench take 1023 LSB as the ideal last transition,
+       and the known-answer tests of the procedure place their transitions against it.
+     - yes
 
 Findings on the first landing
 -----------------------------
@@ -186,8 +193,9 @@ the plates.
      - wrong codes while every row passes
      - rdy trails q by at least 1 ns at fast_hot inside the comparator.
      - comparator_noise prints the q-to-rdy delay of both polarities (own row q_rdy_delay);
-       logic_spice moves cmp only that minimum ahead of rdy. logic_flow is not built yet.
-     - partly
+       logic_spice moves cmp only that minimum ahead of rdy; logic_flow constrains cmp
+       against rdy with the same 1 ns, rows logic_setup_slack and logic_hold_slack.
+     - yes
    * - R14
      - Whatever the order of the plates, the MSB trial near full scale takes about 1.2 pC from
        vdac, so ordering alone leaves the top plate about 190 mV below vss.

@@ -6,8 +6,11 @@
 # kit-cell logic then runs alone on the comparator edges of each run, and its supply power over
 # the same frame is added to the converter's. At slow_cold it stops on the time step as the
 # whole converter did with it, so the other corners print the analog part alone.
+# The model's block runs go beside the whole-converter runs, and the model then converts the
+# same frames from reset, for model_difference_lsb.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] model.tcl]
 
 proc environment {name} {
     if {![info exists ::env($name)]} {
@@ -56,13 +59,15 @@ proc collect {place channel log} {
     }
 }
 
-proc launch {place lines} {
+proc launch {place lines {command {ngspice -b run.sp}}} {
     file mkdir $place
-    set file [open [file join $place run.sp] w]
-    puts $file [join $lines \n]
-    close $file
+    if {[llength $lines]} {
+        set file [open [file join $place run.sp] w]
+        puts $file [join $lines \n]
+        close $file
+    }
     cd $place
-    set channel [open "|ngspice -b run.sp 2>@1" r]
+    set channel [open "|$command 2>@1" r]
     cd $::root
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect $place $channel [open [file join $place run.log] w]]
@@ -116,6 +121,16 @@ foreach levels $runs {
     set params [lmap code $levels name {level0 level1 level2} {format "%s=%.9e" $name [expr {($code + 0.5) * $measure::lsb}]}]
     launch [file join $folder run$index] [list "adc_levels run $index, levels $levels" ".include $header" ".include $netlist" ".include $stdcells" {*}$body ".param [join $params]" ".end"]
 }
+
+# the model's block runs at this corner, beside the whole-converter runs
+set blocks [file join $folder blocks]
+file mkdir $blocks
+set file [open [file join $blocks blocks.tcl] w]
+puts $file [list source [file join $root tools model_params.tcl]]
+puts $file [list model_params::corner $blocks]
+close $file
+launch $blocks {} {tclsh blocks.tcl}
+
 wait_all
 set wall [expr {([clock milliseconds] - $started) / 60000.0}]
 foreach index {0 1 2 3} {
@@ -225,15 +240,26 @@ foreach index {0 1 2 3} {
     }
 }
 
+# the model at this corner on the same frames, from reset as each run
+set params [model::read_params [file join $blocks model_params.txt]]
+set model_codes {}
+foreach levels $runs index {0 1 2 3} {
+    set inputs [lmap code $levels {expr {($code + 0.5) * $measure::lsb}}]
+    lappend model_codes {*}[model::run [file join $folder model$index] $params -levels $inputs -seed [expr {$index + 1}]]
+}
+
 # conversions 0, 3, 6 and 9 are the frames that carry history, 0 is also the first after reset
 set levels {}
+set model_difference 0
 set number 0
-foreach conversion $conversions {
+foreach conversion $conversions model_code $model_codes {
     lassign $conversion time input code
     puts [format "conversion%d_code = %d" $number $code]
     puts [format "conversion%d_error_lsb = %.3f" $number [measure::error_lsb $input $code]]
+    puts [format "conversion%d_model_code = %d" $number $model_code]
     if {$number % 3} {
         lappend levels $conversion
+        set model_difference [expr {max($model_difference, abs($model_code - $code))}]
     }
     incr number
 }
@@ -241,6 +267,7 @@ lassign [lindex $conversions 0] time input code
 puts [format "first_frame_error_lsb = %.3f" [measure::error_lsb $input $code]]
 puts [format "worst_error_lsb = %.3f" [expr {abs([measure::worst_error $levels])}]]
 puts [format "descents = %d" [measure::descents $levels]]
+puts [format "model_difference_lsb = %d" $model_difference]
 puts [format "analog_power_uw = %.3f" $analog_power]
 if {$logic} {
     puts [format "logic_power_uw = %.3f" $logic_power]

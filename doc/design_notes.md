@@ -518,3 +518,32 @@ the 20 ns step runs 0 and 3. The supply current of the runs that ended agreed wi
 shunts, so it cannot give the power. adc_levels now reruns a stopped logic run with the next of
 a fixed list of option sets (the 20 ns step, then the tighter tolerances, then trapezoidal
 integration), prints which set each run took, and fails if a run stops with all of them.
+
+## Model input held between steps
+
+The model's driver moves a sine input in 20 ns steps while the converter tracks, and the model
+first took the value of the last step at its sampling instant. At 4.9 kHz and -0.5 dBFS the
+input moves up to 0.23 mV in 20 ns, so samples sat up to 0.3 LSB late, which a comparison of
+the sampled value with the sine at the sampling instant showed. The model now extrapolates
+from the last two steps when they lie less than 100 ns apart, and holds a DC level that was
+set longer ago. tests/test_model.tcl checks a sample taken 1 us early against the sine at that
+instant, within 2 uV.
+
+## Tracking comparison stepped and rang
+
+The first run of tracking_model gave its transient a 2 ns print step, which ngspice also takes
+as the largest time step, and had not ended after 25 minutes over its 315 us. With a 50 ns
+largest step it ran in about 2 minutes, but the samples of the input network then differed
+from the model's by up to 3.9 LSB with no pattern. A waveform around the first sample showed
+vin and the bottom plates ringing by 3 mV from one time point to the next, the trapezoidal
+rule's ringing on the 1 kOhm source and the plates. The deck now integrates with gear, as the
+whole-converter deck does.
+
+## Constraint of rdy as a range
+
+logic_flow first gave rdy a source latency from 1 ns to 100 ns after clk, the comparator's
+fastest and slowest decisions. The timer then set the 100 ns latency against the 1 ns one on
+paths launched and captured by rdy alone and reported -98 ns of setup slack, a pessimism from
+the common part of the clock path that it does not remove for a source latency. rdy is now
+timed at the single latency of 1 ns, which is the tight case for hold and removal, while its
+crossings with clk keep about half a period at any decision time.
