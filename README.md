@@ -22,7 +22,9 @@ frame by logic_spice and on the comparator edges of each whole-converter run for
 
 The core of the reference buffer is drawn (below), and every bench that carries refbuf
 simulates its extracted netlist. The other blocks are simulated as schematics with estimated
-wire loads.
+wire loads. Records too long for transistor runs (the SNDR of a sine, the trim over mismatch,
+linearity) run on a real-number SystemVerilog model around the RTL, whose parameters come from
+block runs at the same corner. The macro's reference manual is doc/datasheet.md.
 
 ```
             vref 1.1 V                              ibias (bench, from vdd)
@@ -48,17 +50,17 @@ wire loads.
 
 ## Results
 
-Figures from the CI run of commit 8d1a8ab on 2026-12-26 (`.ci/run` on a fresh clone with an
+Figures from the CI run of commit 3a85ffa on 2026-12-26 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with
-`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 30 min 0 s in all). The CI run of
-ba883fb, before the comparator benches and the tools shared their common parts, gave the same
-figures in 30 min 3 s. The source column
+`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 37 min 20 s in all). The CI run of
+dcc7db6, which differs only in its planted faults, gave the same figures. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
-estimated wire loads) or, marked extracted refbuf, from a bench that simulates the drawn refbuf
-core from its extracted netlist with the other blocks as schematics. Corners are typ (1.2 V, 27 C), slow_cold and fast_hot as the locked limits define
-them. Noise figures are estimates from .noise. Rows marked own are the project's, beside the
-specification's. Mismatch rows take fixed seeds 1 to 20 at typ and are judged on one sigma
-about the mean.
+estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
+netlist with the other blocks as schematics (extracted refbuf), or from the model with its
+parameters taken from such block runs (model). Corners are typ (1.2 V, 27 C), slow_cold and
+fast_hot as the locked limits define them. Noise figures are estimates from .noise. Rows marked
+own are the project's, beside the specification's. Mismatch rows take fixed seeds 1 to 20 (1 to
+30 for trim) at typ and are judged on one sigma about the mean, or on every sample for trim.
 
 | Row | Bench figure | Limit | Source | typ | slow_cold | fast_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -68,17 +70,17 @@ about the mean.
 | dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | extracted refbuf | 0.918 | 0.984 | 1.03 | met |
 | dc_levels_ascending | adc_levels.descents | <= 0 codes | extracted refbuf | 0 | 0 | 0 | met |
 | power | adc_levels.power_uw | <= 20 uW | extracted refbuf | 11.5 |  |  | met |
-| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB |  |  |  |  | not built, open (pending) |
-| comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | schematic | 0.178 | 0.128 | 0.229 | printed (stretch) |
-| trim_full_scale | trim.fs_error_after_lsb | <= 1.5 LSB |  |  |  |  | not built, open (pending) |
-| trim_full_scale_before | trim.fs_error_before_lsb | printed |  |  |  |  | not built (stretch) |
-| sndr_worst_corner | model_sine.sndr_db | >= 56 dB |  |  |  |  | not built, open (pending) |
-| sndr_typical_stretch | model_sine.sndr_db | >= 59 dB |  |  |  |  | not built (stretch) |
-| logic_bench | logic_bench.failures | <= 0 failures |  |  |  |  | not built, open (pending) |
-| logic_reset | logic_bench.reset_unknowns | <= 0 outputs |  |  |  |  | not built, open (pending) |
-| logic_setup_slack | logic_flow.setup_slack_ns | >= 0 ns |  |  |  |  | not built, open (pending) |
-| logic_hold_slack | logic_flow.hold_slack_ns | >= 0 ns |  |  |  |  | not built, open (pending) |
-| logic_route_violations | logic_flow.route_violations | <= 0 violations |  |  |  |  | not built, open (pending) |
+| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB | model against extracted refbuf | 1 | 1 | 1 | met |
+| comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | schematic | 0.178 | 0.128 | 0.229 | met (stretch) |
+| trim_full_scale | trim.fs_error_after_lsb | <= 1.5 LSB | model | worst 0.703 of 30 samples (0.016 to 0.703) |  |  | met |
+| trim_full_scale_before | trim.fs_error_before_lsb | printed | model | 0.156 to 6.44 over 30 samples |  |  | printed |
+| sndr_worst_corner | model_sine.sndr_db | >= 56 dB | model | 59.86 | 60.48 | 58.99 | met |
+| sndr_typical_stretch | model_sine.sndr_db | >= 59 dB | model | 59.86 |  |  | met (stretch) |
+| logic_bench | logic_bench.failures | <= 0 failures | RTL around the model, Icarus | 0 |  |  | met |
+| logic_reset | logic_bench.reset_unknowns | <= 0 outputs | RTL, Icarus | 0 |  |  | met |
+| logic_setup_slack | logic_flow.setup_slack_ns | >= 0 ns | routed logic, OpenSTA | 0.415 (slow Liberty; fast 0.765) |  |  | met |
+| logic_hold_slack | logic_flow.hold_slack_ns | >= 0 ns | routed logic, OpenSTA | 0.120 (fast Liberty; slow 0.288) |  |  | met |
+| logic_route_violations | logic_flow.route_violations | <= 0 violations | routed logic | 0 |  |  | met |
 | trim_steps (own) | trim_steps.min_step_mv | >= 0.77 mV | extracted refbuf | 1.0289 | 1.0288 | 1.0327 | met |
 | trim_steps_largest (own) | trim_steps.max_step_mv | <= 1.29 mV | extracted refbuf | 1.0323 | 1.0289 | 1.0349 | met |
 | tap16_ratio (own) | trim_steps.tap16_error_lsb | -0.5 to 0.5 LSB | extracted refbuf | -0.0344 | -0.0088 | -0.0417 | met |
@@ -116,7 +118,9 @@ they track.
 | 866 | 867 | 867 | 867 |
 | 1008 | 1009 | 1009 | 1009 |
 
-Every level at typ and slow_cold, and most at fast_hot, read one code high. The input sits 0.6
+Every level at typ and slow_cold, and most at fast_hot, read one code high. The model, run by
+adc_levels on the same frames at each corner, read the code of each level's centre at every
+corner, so model_difference_lsb is 1, at the limit of model_agreement. The input sits 0.6
 LSB above a transition at each level, so the converter carries an offset of about +0.4 LSB,
 which the design notes trace (section "Offset of the converter") and which is not mended yet.
 The redrawn buffer moved its own systematic offset from +0.19 to -0.20 mV at typ (trim_steps),
@@ -127,6 +131,101 @@ kit-cell logic alone on the same frames. The logic alone runs at typ only, where
 one of its four runs stopped on the time step with the deck's options and reached its end with
 the second of adc_levels' option sets (design notes, section "Kit-cell logic alone stopped at
 typ"). The analog part was 10.41 uW at slow_cold and 12.64 uW at fast_hot.
+
+## Model
+
+The real-number model (model/conifer_adc_model.sv) surrounds rtl/sar_logic.sv, so every
+model run exercises the product's RTL. At the falling edge of smp it samples the input as it
+was one tracking delay earlier, with the delay interpolated at the input level, and adds the
+kT/C noise of the top plate and of the hold capacitor. At each comparator firing with trial
+word d it forms
+
+    v(top) - v(hold) = (sum of c_i d_i vdac - (sum of all plates) vin) / ctop + kT/C terms
+    vdac = vtap + buffer offset + residue * min(1, |weight change of the step| / 256) + reference noise
+
+sets cmp when that lies below the comparator's offset plus its noise, and raises rdy after the
+decision time. The residue is the signed settling error of the worse of the two heavy
+transitions, so every step of 256 units or more takes it whole. The random sources are one
+seeded gaussian generator sized from the .noise figures, so the noise of this clocked circuit
+is an estimate from .noise.
+
+Every parameter comes from block runs that the same command makes at the same corner
+(tools/model_params.tcl), with the extracted buffer and the other blocks as schematics:
+dac_weights for the plates, hold_match for ctop and chold, the circuit of refbuf_offset for the
+32 taps and the buffer offset, comparator_offset at vmid 0.4 V, the vmid 0.4 V pass of
+comparator_noise, refbuf_noise, the circuit of refbuf_step for the residue, and tracking for the
+delay at nine input levels. model_sine and adc_levels run them at the nominal trim word 16;
+trim runs its own set at each mismatch sample. The block runs of a corner take about
+2.5 minutes on three threads.
+
+| Parameter | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| vtap (mV) | 799.973 | 799.993 | 799.966 |
+| buffer offset, vdac less vtap (mV) | -0.202 | -0.321 | -0.102 |
+| c9 (pF) | 3.236 | 3.542 | 2.929 |
+| c0 and the dummy (fF) | 6.32 | 6.92 | 5.72 |
+| ctop (pF) | 6.795 | 7.408 | 6.182 |
+| chold (pF) | 6.794 | 7.465 | 6.122 |
+| comparator offset, top less hold (uV) | -19.5 | -19.5 | -58.6 |
+| comparator noise (uV rms) | 136.9 | 96.5 | 173.3 |
+| reference noise on vdac (uV rms) | 98.1 | 85.4 | 111.2 |
+| residue (uV) | -63 | -377 | +59 |
+| tracking delay over 0 to 0.8 V (ns) | 6.79 to 7.13 | 7.32 to 11.04 | 6.27 to 6.41 |
+
+model_sine converts a -0.5 dBFS sine of 401 cycles in 4096 samples at 50 kS/s (4.9 kHz) and
+judges it with the project's IEEE 1241 four-parameter fit (tools/sine_fit.tcl), which refuses a
+clipped, short or garbled record and a frequency that moves in the fit. The same sine with every
+random source off reads 61.5 dB at each corner, the quantisation limit at this amplitude, so the
+distance to it is the model's noise. adc_levels runs the model on its own frames from reset at
+each corner and prints the largest code difference to the transistors (model_agreement).
+`make model-sweeps` runs the static linearity over 10 seeds, the SNDR over input frequency and
+the comparison of the transistor tracking network with the model at slow_cold
+(doc/model_sweeps.md): DNL within 0.25 LSB and INL within 0.23 LSB, resolved to 1/8 LSB, with no
+missing code; SNDR from 58.8 to 60.5 dB from 159 Hz to 24.5 kHz; and the network's samples
+within 0.073 LSB of the model's, against 0.21 LSB for an undelayed sample. The comparator offset
+is found by bisection in steps of 19.5 uV, which sets its resolution.
+
+![model spectrum](doc/model_spectrum.png)
+
+## Trim
+
+The trim procedure (tools/trim.tcl) reads, at each of the 32 words, the codes of a ramp from
+1012 to 1024 LSB in 1/8 LSB steps, places the last transition by counting the codes below 1023,
+and takes the word whose transition lies closest to 1023 LSB, the lower word on a tie. The trim
+bench runs it on the model for 30 fixed-seed mismatch samples at typ. Each sample runs the
+ladder, buffer, comparator offset and noise, dac and reference noise decks at its seed (the
+settling residue and tracking delay, which play no part in a held level, are left at zero), then
+the model at every word with its noise on, and finds the noiseless last transition at the
+chosen word and at word 16 on a ramp in 1/64 LSB steps.
+
+Over the 30 samples of the CI run the error before trim, at word 16, ran from 0.16 to 6.44 LSB,
+and after trim from 0.02 to 0.70 LSB, with words 12 to 21 chosen. Samples 1, 15 and 30, the
+ones read, spent 63 to 68 CPU-seconds in their block runs (from the times that each run folder
+keeps) and a few seconds in the model, against a budget of 1.5 CPU-minutes a sample. Corners keep the word chosen at typical; the corner
+benches run at word 16.
+
+## SAR logic
+
+logic_bench (tools/logic_bench.tcl) runs two Icarus benches. tests/logic/logic_bench.sv puts
+the model, with ideal blocks, no noise and a comparator that takes 100 ns, around sar_logic and
+checks that no d line moves between the firing edge and rdy, the first code after reset released
+mid-frame, after start toggled mid-frame and after idle, back-to-back frames, and that a slow ramp
+reaches every code in order. tests/logic/reset_test.sv holds 24 copies of sar_logic, one for
+each state of start, cmp, rdy and clk, and counts output bits that are unknown after reset.
+
+logic_flow (tools/logic_flow.tcl) runs the stock OpenROAD-flow-scripts flow on sar_logic with
+flow/config.mk, repairing at the slow and fast Liberty corners, and then times the routed design
+with OpenSTA at each corner alone, with a 5% derate on cells and nets and the flow's extracted
+parasitics. flow/sar_logic.sdc times clk at 600 kHz and rdy as a clock 1 ns after clk, the
+comparator's fastest decision and the tight case for hold and removal. cmp settles at least 1 ns
+(the q_rdy_delay row's minimum) ahead of rdy and holds for a quarter period. The asynchronous
+clears are timed by recovery and removal. rst_n and start pass two-register synchronisers and
+are false paths. d, trk, smp and cmp_clk must settle within 20 ns, a small part of the DAC's
+settling time.
+
+In the CI run the flow synthesised 105 cells and placed and routed them with no routing
+violation. The worst setup slack was 0.415 ns on cmp to d at the slow Liberty corner (the R13
+path) and the worst hold slack 0.120 ns at the fast corner. logic_bench gave no failure and no unknown output after reset.
 
 ## Reference buffer layout
 
@@ -143,7 +242,7 @@ DAC and reservoir on vdac (refbuf_core_loop) to 67.5 degrees at the worst corner
 project's own script (scripts/layout_rules.py, run by `make test`) found the farthest N+ area
 13.2 um from a substrate tie (LU.b, 20 um) and no wide-metal spacing violation.
 
-## Mismatch, crossings and faults
+## Mismatch, crossings, sweeps and faults
 
 The DAC's bit weights over 10 fixed seeds (`make dac-mismatch`, doc/dac_mismatch.md) lie within
 the spread expected of independent 0.5% units. The block benches were run once at four
@@ -153,38 +252,52 @@ settling missed at ff with wcs passives before its tail was raised (design notes
 "Buffer settling at ff with wcs passives"); both cases are listed in signoff/pending under
 crossings.
 
-Two planted faults run in CI, each a patch applied to a copy: M8's gate wired to d2 in the
-schematic and the layout alike (tests/faults/refbuf_nulling_gate.patch), caught by
-nulling_tracking on the extracted buffer, and M8 and M10 drawn in the vdd n-well
-(tests/faults/refbuf_layout_shared_well.patch), caught by LVS in the analog configuration. The
-CI time above includes both. The model and logic faults are not built yet.
+Five planted faults run in CI, each a patch applied to a copy:
 
-Run times in the same CI run, wall clock from each run's deck to the end of its log, with
-8 cores shared by all benches (each ngspice run on one thread; adc_levels runs four
-whole-converter runs in parallel, then at typ the kit-cell logic runs, so the CI run had more
-runs than cores). Mismatch benches give the span of their 20 samples and the sum over them.
+| Fault | Slip | Caught by | In the CI run |
+| --- | --- | --- | --- |
+| tests/faults/refbuf_nulling_gate.patch | M8's gate wired to d2 in the schematic and the layout alike | nulling_tracking on the extracted buffer | rz_gm6_ratio 68000 to 197000 against 0.5 to 2 |
+| tests/faults/refbuf_layout_shared_well.patch | M8 and M10 drawn in the vdd n-well | LVS in the analog configuration | caught |
+| tests/faults/bit_switch_width.patch | the vin gate of every bit switch at the kit's minimum width, not scaled with its plate | sndr_worst_corner on model_sine | 35.51 dB at slow_cold (58.48 at typ, 58.87 at fast_hot) |
+| tests/faults/sar_logic_firing_edge.patch | the SAR registers clocked by cmp_clk in place of rdy | logic_bench | 46462 failures |
+| tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | not caught: 48.38 dB at typ and 48.45 dB at fast_hot, but the comparator's noise block run stopped on the time step at slow_cold, so the row gave no value; a listed miss in signoff/pending |
+
+The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run of design
+review R7. It took 37 min 20 s, over the aim of 30 minutes: signoff's spec check took 34.4 min,
+set by adc_levels at typ, and the faults 132 s.
+
+Run times in the same CI run, wall clock from each run's deck (or command) to the end of its
+log, with 8 cores shared by all benches (each ngspice run on one thread; adc_levels runs four
+whole-converter runs and the model's block runs in parallel, then at typ the kit-cell logic
+runs, so the CI run had more runs than cores). Mismatch benches give the span of their samples
+and the sum over them.
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 12 s | 23 s | 5 s |
-| refbuf_step | 174 s | 174 s | 181 s |
-| refbuf_startup | 32 s | 42 s | 31 s |
-| trim_steps | 100 s | 177 s | 63 s |
-| refbuf_noise | 13 s | 22 s | 8 s |
-| top_plate | 505 s | 533 s | 393 s |
-| comparator_noise | 185 s | 219 s | 179 s |
-| tracking | 17 s | 17 s | 17 s |
-| hold_match | 0 s | 1 s | 1 s |
-| logic_spice | 538 s | 379 s, to its stop | 493 s, to its stop |
-| adc_levels | 29.2 min | 22.6 min | 22.1 min |
-| comparator_offset, 20 samples | 190 s (932 s summed) | | |
-| refbuf_offset, 20 samples | 67 s (174 s summed) | | |
-| ladder_tap, 20 samples | 6 s (19 s summed) | | |
+| refbuf_loop | 18 s | 32 s | 12 s |
+| refbuf_step | 244 s | 236 s | 258 s |
+| refbuf_startup | 39 s | 45 s | 37 s |
+| trim_steps | 116 s | 195 s | 67 s |
+| refbuf_noise | 12 s | 22 s | 8 s |
+| top_plate | 222 s | 236 s | 220 s |
+| comparator_noise | 253 s | 285 s | 216 s |
+| tracking | 11 s | 13 s | 10 s |
+| hold_match | 1 s | 1 s | 1 s |
+| logic_spice | 257 s | 189 s, to its stop | 232 s, to its stop |
+| adc_levels | 34.4 min | 27.3 min | 26.6 min |
+| model_sine | 158 s | 178 s | 153 s |
+| comparator_offset, 20 samples | 186 s (879 s summed) | | |
+| refbuf_offset, 20 samples | 61 s (199 s summed) | | |
+| ladder_tap, 20 samples | 11 s (20 s summed) | | |
+| trim, 30 samples | 1034 s (4362 s summed) | | |
+| logic_bench | 8 s | | |
+| logic_flow | 144 s | | |
 
-adc_levels used 101.8, 89.0 and 87.3 CPU-minutes at typ, slow_cold and fast_hot (ngspice
-analysis time of the runs that reached their end), against a budget of 15 minutes a corner; at
-typ 6.9 min of its wall time went to the kit-cell logic, one run of which ran twice. The CI run
-took 30 min 0 s in all with both planted faults, at its aim of 30 minutes on 8 cores.
+adc_levels used 121.4, 107.4 and 105.0 CPU-minutes at typ, slow_cold and fast_hot (ngspice
+analysis time of the whole-converter and kit-cell logic runs that reached their end, without the
+model's block runs), against a budget of 15 minutes a corner; at typ 7.6 min of its wall time
+went to the kit-cell logic, one run of which ran twice. model_sine spent 2.3 to 2.7 min of its
+wall time in its block runs and under 20 s in the model.
 Single-thread times of the benches on an idle machine were not recorded; the design notes give
 the times that were measured on one thread while the benches were designed.
 

@@ -547,3 +547,34 @@ paths launched and captured by rdy alone and reported -98 ns of setup slack, a p
 the common part of the clock path that it does not remove for a source latency. rdy is now
 timed at the single latency of 1 ns, which is the tight case for hold and removal, while its
 crossings with clk keep about half a period at any decision time.
+
+## Model fault that stopped a block run
+
+The first model-moving fault was a dac generator whose unit loop starts at 1, so every bit is
+one unit short and b0 and the dummy have none. In the CI run of dcc7db6, model_sine under it
+read 48.4 dB at typ and 48.5 dB at fast_hot, but at slow_cold the comparator's noise block run
+stopped with 'timestep too small' during its bisection (node qbstack of the comparator), so the
+row gave no value there and signoff counted the fault as not caught. The same deck runs to its
+end at every corner without the slip. The stall is not mended, and the fault stays in the
+configuration as a listed miss in signoff/pending. A second fault takes the vin gate of every
+bit switch at the kit's minimum width in place of its scaling with the plate (0.15 um in place
+of 60 um at the MSB). Run outside CI on a copy, it moved the tracking delay at slow_cold from
+7 to 11 ns to between 15 ns and 1.7 us over the input range, and model_sine read 35.5 dB at
+slow_cold, 58.5 dB at typ and 58.9 dB at fast_hot, with every block run ending.
+
+## Model against the transistors
+
+adc_levels reads every level one code high at typ and slow_cold and most of them at fast_hot,
+from the converter offset of about +0.4 LSB (section "Offset of the converter"), while the
+model, whose comparator offset comes from the comparator with its inputs held still, reads the
+code of each centre. model_difference_lsb is therefore 1 at every corner, at the limit of
+model_agreement. No block run yet carries the part of the offset that appears only in the
+whole converter, so the model cannot take it, and a noise draw of the model that lands one code
+low on any level would read 2.
+
+## Trim word against its noiseless error
+
+The trim procedure reads codes with the model's noise on, as a tester reads them, and its
+estimate of the last transition carries that noise. At sample 13 of the CI run it picked word
+15 with a noiseless error of 0.69 LSB, where word 16 had 0.66 LSB. Both lie well inside the
+1.5 LSB limit; the procedure's tests hold it to the rule it states on noiseless code lists.
