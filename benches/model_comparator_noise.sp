@@ -1,6 +1,8 @@
 model_comparator_noise: comparator noise at vmid 0.4 V, for the model
 * control for the circuit of comparator_noise.sp, which tools/model_params.tcl puts ahead of it;
-* the steps are those of that deck's vmid 0.4 V pass, so noise_vmid400_lsb matches its own
+* the steps are those of that deck's vmid 0.4 V pass, with a largest time step of 5 ns in place
+* of 50 ns: at slow_cold a trial near the trip point stopped on the time step with 50 ns, with
+* the dac of a planted fault, and voided the run
 .control
 set num_threads=1
 let lsb = 0.8/1024
@@ -15,7 +17,7 @@ let b9_trial = 0.4 - bracket
 alter @vb9[pulse] = [ 0.4 $&b9_trial 0.15u 10n 10n 1 2 ]
 delete all
 save v(q) v(top) v(b9)
-tran 1n 0.4u 0 50n
+tran 1n 0.4u 0 5n
 meas tran top_a find v(top) at=0.14u
 meas tran top_b find v(top) at=0.29u
 meas tran b9_a find v(b9) at=0.14u
@@ -36,7 +38,7 @@ repeat 8
   alter @vb9[pulse] = [ 0.4 $&b9_trial 0.15u 10n 10n 1 2 ]
   delete all
   save v(q)
-  tran 1n 0.4u 0 50n
+  tran 1n 0.4u 0 5n
   meas tran q_trial find v(q) at=0.39u
   if q_trial > half
     set low_value = "$middle_value"
@@ -57,7 +59,7 @@ let b9_trial = 0.4 + trip + overdrive/$share_value
 alter @vb9[pulse] = [ 0.4 $&b9_trial 0.15u 10n 10n 1 2 ]
 delete all
 save v(clk) v(q) v(xcompare.outp) v(xcompare.outn) v(xcompare.integ_p) v(xcompare.integ_n)
-tran 1n 0.4u 0 50n
+tran 1n 0.4u 0 5n
 meas tran q_over find v(q) at=0.39u
 if q_over > half
   echo error: q stayed high 0.08 mV past the trip point

@@ -80,8 +80,8 @@ Findings on the plan
        gives. The faults are M8's gate on d2 (caught by nulling_tracking on refbuf_loop), M8
        and M10 in the vdd well (caught by LVS in the analog configuration), bit-switch vin
        gates at the kit's minimum width (caught by sndr_worst_corner on model_sine) and SAR
-       registers clocked by cmp_clk (caught by logic_bench). A fifth, a dac generator whose
-       unit loop starts at 1, stops a comparator block run at slow_cold and is a listed miss.
+       registers clocked by cmp_clk (caught by logic_bench), and a dac generator whose unit
+       loop starts at 1 (caught by sndr_worst_corner on model_sine).
      - yes
    * - R8
      - A 40 kOhm input gate gives a level-dependent input delay of about 0.2 us at

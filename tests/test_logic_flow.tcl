@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] .. tools logic_flow.tcl]
 set cases [file join [file dirname [info script]] cases]
 
 proc case {name} {
-    return [logic_flow::read_file [file join $::cases $name]]
+    return [measure::read_file [file join $::cases $name]]
 }
 
 # slack

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require json
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval logic_flow {}
 
@@ -10,21 +11,11 @@ proc logic_flow::environment {name} {
     return $::env($name)
 }
 
-proc logic_flow::read_file {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc logic_flow::last_lines {path count} {
     if {![file isfile $path]} {
         return ""
     }
-    return [join [lrange [split [read_file $path] \n] end-$count end] \n]
+    return [join [lrange [split [measure::read_file $path] \n] end-$count end] \n]
 }
 
 # detailed-routing violations, from the route metrics and the route log, which must agree
@@ -125,8 +116,8 @@ proc logic_flow::main {} {
             error "the flow left no $name"
         }
     }
-    set violations [route_violations [read_file [file join $logs 5_2_route.json]] \
-        [read_file [file join $logs 5_2_route.log]]]
+    set violations [route_violations [measure::read_file [file join $logs 5_2_route.json]] \
+        [measure::read_file [file join $logs 5_2_route.log]]]
 
     # timing
     # the extracted parasitics are the flow's one nominal extraction, read at both corners
@@ -159,7 +150,7 @@ proc logic_flow::main {} {
             puts stderr [last_lines $log 20]
             error "timing at $corner failed, see $log"
         }
-        set text [read_file $log]
+        set text [measure::read_file $log]
         if {[catch {check_annotation $text} message]} {
             error "$message at $corner, see $log"
         }

@@ -130,12 +130,13 @@ The drawn core of the reference buffer (146.6 um by 54.6 um).
 
 ![refbuf layout](refbuf_layout.png)
 
-## Limits of this issue of the macro
+## Known limits
 
 The reference noise on vdac is 0.109 to 0.142 LSB rms against the project's budget of 0.10 LSB.
 The model carries it, and the SNDR rows hold with it. The kit-cell netlist of the logic stops on
-the simulator's time step when it runs alone at slow_cold and fast_hot, so the logic is verified
-at those corners in the RTL co-simulation of the whole converter and by static timing. The
+the simulator's time step when it runs alone at slow_cold and fast_hot, so at those corners the
+logic runs only as RTL in the co-simulation of the whole converter, and its gates are checked by
+static timing. The
 converter reads about 0.4 LSB high, a whole-converter offset that no block run reproduces, so
 the model reads one code below the transistors at most levels. There is no power-down mode and
 no bootstrapped input switch.

@@ -554,13 +554,20 @@ The first model-moving fault was a dac generator whose unit loop starts at 1, so
 one unit short and b0 and the dummy have none. In the CI run of dcc7db6, model_sine under it
 read 48.4 dB at typ and 48.5 dB at fast_hot, but at slow_cold the comparator's noise block run
 stopped with 'timestep too small' during its bisection (node qbstack of the comparator), so the
-row gave no value there and signoff counted the fault as not caught. The same deck runs to its
-end at every corner without the slip. The stall is not mended, and the fault stays in the
-configuration as a listed miss in signoff/pending. A second fault takes the vin gate of every
-bit switch at the kit's minimum width in place of its scaling with the plate (0.15 um in place
-of 60 um at the MSB). Run outside CI on a copy, it moved the tracking delay at slow_cold from
-7 to 11 ns to between 15 ns and 1.7 us over the input range, and model_sine read 35.5 dB at
-slow_cold, 58.5 dB at typ and 58.9 dB at fast_hot, with every block run ending.
+row gave no value there and signoff counted the fault as not caught. Rerun by hand, the same
+deck ran to its end with a largest time step of 5 ns in place of 50 ns, and also with abstol
+1e-13 and vntol 1e-7, while maxord 2 stopped at the same instant. The stalled trial had also
+thrown the bisection off, to an offset of -2.19 mV where the completed runs found -0.017 mV.
+The model's noise deck now takes the 5 ns step, which leaves its figures at the nominal corners
+unchanged (model_sine at slow_cold 60.48 dB before and after), and under the fault model_sine
+read 48.41 dB at slow_cold. comparator_noise and comparator_offset, which bisect the same way
+with 50 ns, were left as they are, and their runs have not stopped so far. The CI run of
+3a85ffa listed this fault as a miss while the deck was unmended.
+
+A second fault takes the vin gate of every bit switch at the kit's minimum width in place of
+its scaling with the plate (0.15 um in place of 60 um at the MSB). Run outside CI on a copy, it
+moved the tracking delay at slow_cold from 7 to 11 ns to between 15 ns and 1.7 us over the input
+range, and model_sine read 35.5 dB at slow_cold, 58.5 dB at typ and 58.9 dB at fast_hot.
 
 ## Model against the transistors
 
