@@ -50,10 +50,11 @@ block runs at the same corner. The macro's reference manual is doc/datasheet.md.
 
 ## Results
 
-Figures from the CI run of commit 3a85ffa on 2026-12-26 (`.ci/run` on a fresh clone with an
+Figures from the CI run of commit 70b3a7a on 2026-12-26 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with
-`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 37 min 20 s in all). The CI run of
-dcc7db6, which differs only in its planted faults, gave the same figures. The source column
+`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 40 min 36 s in all). The CI runs of
+dcc7db6 and 3a85ffa, before the model's noise deck took a shorter time step, gave the same
+figures. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
@@ -180,7 +181,7 @@ distance to it is the model's noise. adc_levels runs the model on its own frames
 each corner and prints the largest code difference to the transistors (model_agreement).
 `make model-sweeps` runs the static linearity over 10 seeds, the SNDR over input frequency and
 the comparison of the transistor tracking network with the model at slow_cold
-(doc/model_sweeps.md): DNL within 0.25 LSB and INL within 0.23 LSB, resolved to 1/8 LSB, with no
+(doc/model_sweeps.md, from a run outside CI on the sources of dcc7db6): DNL within 0.25 LSB and INL within 0.23 LSB, resolved to 1/8 LSB, with no
 missing code; SNDR from 58.8 to 60.5 dB from 159 Hz to 24.5 kHz; and the network's samples
 within 0.073 LSB of the model's, against 0.21 LSB for an undelayed sample. The comparator offset
 is found by bisection in steps of 19.5 uV, which sets its resolution.
@@ -200,7 +201,7 @@ chosen word and at word 16 on a ramp in 1/64 LSB steps.
 
 Over the 30 samples of the CI run the error before trim, at word 16, ran from 0.16 to 6.44 LSB,
 and after trim from 0.02 to 0.70 LSB, with words 12 to 21 chosen. Samples 1, 15 and 30, the
-ones read, spent 63 to 68 CPU-seconds in their block runs (from the times that each run folder
+ones read, spent 70 to 76 CPU-seconds in their block runs (from the times that each run folder
 keeps) and a few seconds in the model, against a budget of 1.5 CPU-minutes a sample. Corners keep the word chosen at typical; the corner
 benches run at word 16.
 
@@ -260,11 +261,13 @@ Five planted faults run in CI, each a patch applied to a copy:
 | tests/faults/refbuf_layout_shared_well.patch | M8 and M10 drawn in the vdd n-well | LVS in the analog configuration | caught |
 | tests/faults/bit_switch_width.patch | the vin gate of every bit switch at the kit's minimum width, not scaled with its plate | sndr_worst_corner on model_sine | 35.51 dB at slow_cold (58.48 at typ, 58.87 at fast_hot) |
 | tests/faults/sar_logic_firing_edge.patch | the SAR registers clocked by cmp_clk in place of rdy | logic_bench | 46462 failures |
-| tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | not caught: 48.38 dB at typ and 48.45 dB at fast_hot, but the comparator's noise block run stopped on the time step at slow_cold, so the row gave no value; a listed miss in signoff/pending |
+| tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | 48.38 dB at typ, 48.41 at slow_cold, 48.45 at fast_hot |
 
 The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run of design
-review R7. It took 37 min 20 s, over the aim of 30 minutes: signoff's spec check took 34.4 min,
-set by adc_levels at typ, and the faults 132 s.
+review R7. It took 40 min 36 s, over the aim of 30 minutes: signoff's spec check took 37.4 min,
+set by adc_levels at typ, and the faults 152 s. The dac fault was first caught only at typ and
+fast_hot, because the model's comparator noise run stopped on the time step at slow_cold under
+it (design notes, section "Model fault that stopped a block run").
 
 Run times in the same CI run, wall clock from each run's deck (or command) to the end of its
 log, with 8 cores shared by all benches (each ngspice run on one thread; adc_levels runs four
@@ -274,29 +277,29 @@ and the sum over them.
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 18 s | 32 s | 12 s |
-| refbuf_step | 244 s | 236 s | 258 s |
-| refbuf_startup | 39 s | 45 s | 37 s |
-| trim_steps | 116 s | 195 s | 67 s |
-| refbuf_noise | 12 s | 22 s | 8 s |
-| top_plate | 222 s | 236 s | 220 s |
-| comparator_noise | 253 s | 285 s | 216 s |
-| tracking | 11 s | 13 s | 10 s |
+| refbuf_loop | 16 s | 35 s | 11 s |
+| refbuf_step | 255 s | 259 s | 263 s |
+| refbuf_startup | 29 s | 43 s | 34 s |
+| trim_steps | 117 s | 199 s | 70 s |
+| refbuf_noise | 12 s | 23 s | 8 s |
+| top_plate | 236 s | 241 s | 223 s |
+| comparator_noise | 266 s | 298 s | 237 s |
+| tracking | 9 s | 9 s | 10 s |
 | hold_match | 1 s | 1 s | 1 s |
-| logic_spice | 257 s | 189 s, to its stop | 232 s, to its stop |
-| adc_levels | 34.4 min | 27.3 min | 26.6 min |
-| model_sine | 158 s | 178 s | 153 s |
-| comparator_offset, 20 samples | 186 s (879 s summed) | | |
-| refbuf_offset, 20 samples | 61 s (199 s summed) | | |
-| ladder_tap, 20 samples | 11 s (20 s summed) | | |
-| trim, 30 samples | 1034 s (4362 s summed) | | |
+| logic_spice | 279 s | 193 s, to its stop | 246 s, to its stop |
+| adc_levels | 37.4 min | 29.9 min | 29.0 min |
+| model_sine | 185 s | 201 s | 160 s |
+| comparator_offset, 20 samples | 207 s (1005 s summed) | | |
+| refbuf_offset, 20 samples | 61 s (196 s summed) | | |
+| ladder_tap, 20 samples | 10 s (20 s summed) | | |
+| trim, 30 samples | 1130 s (4870 s summed) | | |
 | logic_bench | 8 s | | |
-| logic_flow | 144 s | | |
+| logic_flow | 157 s | | |
 
-adc_levels used 121.4, 107.4 and 105.0 CPU-minutes at typ, slow_cold and fast_hot (ngspice
+adc_levels used 131.5, 118.0 and 114.6 CPU-minutes at typ, slow_cold and fast_hot (ngspice
 analysis time of the whole-converter and kit-cell logic runs that reached their end, without the
-model's block runs), against a budget of 15 minutes a corner; at typ 7.6 min of its wall time
-went to the kit-cell logic, one run of which ran twice. model_sine spent 2.3 to 2.7 min of its
+model's block runs), against a budget of 15 minutes a corner; at typ 8.3 min of its wall time
+went to the kit-cell logic, one run of which ran twice. model_sine spent 2.4 to 3.1 min of its
 wall time in its block runs and under 20 s in the model.
 Single-thread times of the benches on an idle machine were not recorded; the design notes give
 the times that were measured on one thread while the benches were designed.
