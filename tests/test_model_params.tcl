@@ -88,19 +88,19 @@ test tracking-garbled {a garbled number fails} -body {
 test log-failure-found {an aborted run is named} -body {
     set place [makeDirectory settled]
     file copy -force [case failed] [file join $place run.log]
-    model_params::log_failure $place
+    measure::log_failure $place
 } -match glob -result {settled: Error: Timestep too small*}
 
 test log-failure-clean {a clean run gives nothing} -body {
     set place [makeDirectory settling]
     file copy -force [case settling] [file join $place run.log]
-    model_params::log_failure $place
+    measure::log_failure $place
 } -result {}
 
 test log-failure-trip {the offset deck's own error line counts} -body {
     set place [makeDirectory offset]
     file copy -force [case comparator_offset_outside] [file join $place run.log]
-    model_params::log_failure $place
+    measure::log_failure $place
 } -match glob -result {offset: error: trip point outside*}
 
 test cpu-times {cpu time from the shell's times, children's user and system} -body {

@@ -80,23 +80,8 @@ proc wait_all {} {
     }
 }
 
-# the first error of a run's log, or nothing
-proc log_failure {place} {
-    set log [file join $place run.log]
-    set text [expr {[file readable $log] ? [measure::read_file $log] : ""}]
-    if {$text eq ""} {
-        return "[file tail $place]: no log"
-    }
-    foreach pattern {{(?m)^\s*(Error|Fatal)\M.*$} {Timestep too small.*} {simulation\(s\) aborted}} {
-        if {[regexp -nocase $pattern $text found]} {
-            return "[file tail $place]: [string range $found 0 160]"
-        }
-    }
-    return ""
-}
-
 proc check_log {place} {
-    set failure [log_failure $place]
+    set failure [measure::log_failure $place]
     if {$failure ne ""} {
         lappend ::failures $failure
     }
@@ -180,7 +165,7 @@ if {$logic} {
         wait_all
         set stopped {}
         foreach index $waiting {
-            set failure [log_failure [dict get $logic_place $index]]
+            set failure [measure::log_failure [dict get $logic_place $index]]
             if {$failure ne ""} {
                 lappend stopped $index
                 set failures [lsearch -all -inline -not -exact $failures "[file tail [dict get $logic_place $index]] exited with an error"]

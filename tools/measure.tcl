@@ -304,3 +304,18 @@ proc measure::sim_stopped {text bench corner} {
     }
     error "no line of $bench at $corner"
 }
+
+# the first error of a run's log, or nothing
+proc measure::log_failure {place} {
+    set log [file join $place run.log]
+    set text [expr {[file readable $log] ? [read_file $log] : ""}]
+    if {$text eq ""} {
+        return "[file tail $place]: no log"
+    }
+    foreach pattern {{(?m)^\s*(Error|Fatal)\M.*$} {Timestep too small.*} {simulation\(s\) aborted}} {
+        if {[regexp -nocase $pattern $text found]} {
+            return "[file tail $place]: [string range $found 0 160]"
+        }
+    }
+    return ""
+}

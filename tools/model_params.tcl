@@ -216,21 +216,6 @@ proc model_params::cpu_of {place} {
     return [expr {60 * $um + $us + 60 * $sm + $ss}]
 }
 
-# the first error of a run's log, or nothing
-proc model_params::log_failure {place} {
-    set log [file join $place run.log]
-    set text [expr {[file readable $log] ? [measure::read_file $log] : ""}]
-    if {$text eq ""} {
-        return "[file tail $place]: no log"
-    }
-    foreach pattern {{(?m)^\s*(Error|Fatal)\M.*$} {Timestep too small.*} {simulation\(s\) aborted}} {
-        if {[regexp -nocase $pattern $text found]} {
-            return "[file tail $place]: [string range $found 0 160]"
-        }
-    }
-    return ""
-}
-
 # runs every deck, each in its own subfolder, and fails on any failed run
 proc model_params::run_decks {folder decks} {
     variable workers
@@ -250,7 +235,7 @@ proc model_params::run_decks {folder decks} {
     }
     foreach name [dict keys $decks] {
         set place [file join $folder $name]
-        set failure [log_failure $place]
+        set failure [measure::log_failure $place]
         if {$failure ne ""} {
             lappend failures $failure
         }

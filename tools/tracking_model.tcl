@@ -75,9 +75,9 @@ if {[catch {
     set failed [catch {exec ngspice -b run.sp > run.log 2>@1}]
     cd $root
     set log [file join $deck_folder run.log]
-    set text [measure::read_file $log]
-    if {$failed || [regexp -line -nocase {^\s*(error|fatal).*$|timestep too small.*} $text found]} {
-        error "network run failed: [expr {[info exists found] ? $found : "see $log"}]"
+    set failure [measure::log_failure $deck_folder]
+    if {$failed || $failure ne ""} {
+        error "network run failed: [expr {$failure ne "" ? $failure : "see $log"}]"
     }
 
     set worst 0.0
