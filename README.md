@@ -50,11 +50,10 @@ block runs at the same corner. The macro's reference manual is doc/datasheet.md.
 
 ## Results
 
-Figures from the CI run of commit 70b3a7a on 2026-12-26 (`.ci/run` on a fresh clone with an
+Figures from the CI run of commit f789b9d on 2026-12-26 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with
-`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 40 min 36 s in all). The CI runs of
-dcc7db6 and 3a85ffa, before the model's noise deck took a shorter time step, gave the same
-figures. The source column
+`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 40 min 18 s in all). The earlier CI runs of
+dcc7db6, 3a85ffa and 70b3a7a in the same session gave the same figures. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
@@ -201,7 +200,7 @@ chosen word and at word 16 on a ramp in 1/64 LSB steps.
 
 Over the 30 samples of the CI run the error before trim, at word 16, ran from 0.16 to 6.44 LSB,
 and after trim from 0.02 to 0.70 LSB, with words 12 to 21 chosen. Samples 1, 15 and 30, the
-ones read, spent 70 to 76 CPU-seconds in their block runs (from the times that each run folder
+ones read, spent 61 to 76 CPU-seconds in their block runs (from the times that each run folder
 keeps) and a few seconds in the model, against a budget of 1.5 CPU-minutes a sample. Corners keep the word chosen at typical; the corner
 benches run at word 16.
 
@@ -264,8 +263,8 @@ Five planted faults run in CI, each a patch applied to a copy:
 | tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | 48.38 dB at typ, 48.41 at slow_cold, 48.45 at fast_hot |
 
 The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run of design
-review R7. It took 40 min 36 s, over the aim of 30 minutes: signoff's spec check took 37.4 min,
-set by adc_levels at typ, and the faults 152 s. The dac fault was first caught only at typ and
+review R7. It took 40 min 18 s, over the aim of 30 minutes: signoff's spec check took 37.1 min,
+set by adc_levels at typ, and the faults 151 s. The dac fault was first caught only at typ and
 fast_hot, because the model's comparator noise run stopped on the time step at slow_cold under
 it (design notes, section "Model fault that stopped a block run").
 
@@ -277,29 +276,29 @@ and the sum over them.
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 16 s | 35 s | 11 s |
-| refbuf_step | 255 s | 259 s | 263 s |
-| refbuf_startup | 29 s | 43 s | 34 s |
-| trim_steps | 117 s | 199 s | 70 s |
-| refbuf_noise | 12 s | 23 s | 8 s |
-| top_plate | 236 s | 241 s | 223 s |
-| comparator_noise | 266 s | 298 s | 237 s |
-| tracking | 9 s | 9 s | 10 s |
-| hold_match | 1 s | 1 s | 1 s |
-| logic_spice | 279 s | 193 s, to its stop | 246 s, to its stop |
-| adc_levels | 37.4 min | 29.9 min | 29.0 min |
-| model_sine | 185 s | 201 s | 160 s |
-| comparator_offset, 20 samples | 207 s (1005 s summed) | | |
-| refbuf_offset, 20 samples | 61 s (196 s summed) | | |
-| ladder_tap, 20 samples | 10 s (20 s summed) | | |
-| trim, 30 samples | 1130 s (4870 s summed) | | |
-| logic_bench | 8 s | | |
-| logic_flow | 157 s | | |
+| refbuf_loop | 24 s | 43 s | 11 s |
+| refbuf_step | 261 s | 257 s | 271 s |
+| refbuf_startup | 35 s | 42 s | 34 s |
+| trim_steps | 114 s | 206 s | 65 s |
+| refbuf_noise | 14 s | 23 s | 8 s |
+| top_plate | 292 s | 295 s | 270 s |
+| comparator_noise | 272 s | 288 s | 177 s |
+| tracking | 17 s | 22 s | 16 s |
+| hold_match | 1 s | 2 s | 2 s |
+| logic_spice | 309 s | 233 s, to its stop | 271 s, to its stop |
+| adc_levels | 37.0 min | 28.9 min | 27.1 min |
+| model_sine | 178 s | 189 s | 164 s |
+| comparator_offset, 20 samples | 231 s (1090 s summed) | | |
+| refbuf_offset, 20 samples | 70 s (222 s summed) | | |
+| ladder_tap, 20 samples | 11 s (23 s summed) | | |
+| trim, 30 samples | 1077 s (4586 s summed) | | |
+| logic_bench | 10 s | | |
+| logic_flow | 141 s | | |
 
-adc_levels used 131.5, 118.0 and 114.6 CPU-minutes at typ, slow_cold and fast_hot (ngspice
+adc_levels used 127.6, 111.4 and 106.9 CPU-minutes at typ, slow_cold and fast_hot (ngspice
 analysis time of the whole-converter and kit-cell logic runs that reached their end, without the
-model's block runs), against a budget of 15 minutes a corner; at typ 8.3 min of its wall time
-went to the kit-cell logic, one run of which ran twice. model_sine spent 2.4 to 3.1 min of its
+model's block runs), against a budget of 15 minutes a corner; at typ 9.5 min of its wall time
+went to the kit-cell logic, one run of which ran twice. model_sine spent 2.4 to 2.9 min of its
 wall time in its block runs and under 20 s in the model.
 Single-thread times of the benches on an idle machine were not recorded; the design notes give
 the times that were measured on one thread while the benches were designed.
