@@ -12,21 +12,14 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 set root [pwd]
-set folder [environment SIGNOFF_DIR]
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set vdd [environment SIGNOFF_VDD]
-set vref [environment SIGNOFF_VREF]
-set stdcells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-set corner [environment SIGNOFF_CORNER]
+set folder [measure::environment SIGNOFF_DIR]
+set header [measure::environment SIGNOFF_HEADER]
+set netlist [measure::environment SIGNOFF_NETLIST]
+set vdd [measure::environment SIGNOFF_VDD]
+set vref [measure::environment SIGNOFF_VREF]
+set stdcells [file join [measure::environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set corner [measure::environment SIGNOFF_CORNER]
 set runs {{16 16 1008} {1008 158 866} {866 299 725} {725 441 583}}
 # end of the kit-cell logic run, the tran of adc_levels_logic.sp
 set stop 30e-6

@@ -11,14 +11,7 @@ if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
 file mkdir $folder
 
 # ideal blocks: unit-weighted plates, the ladder at full scale, no offset, noise, residue or delay
-set params [dict create vtap 0.8 buffer_offset 0 cd 6e-15 ctop 6.144e-12 chold 6.144e-12 \
-    comparator_offset 0 comparator_noise 0 reference_noise 0 residue 0 temperature 27]
-for {set bit 0} {$bit < 10} {incr bit} {
-    dict set params c$bit [expr {6e-15 * (1 << $bit)}]
-}
-for {set index 0} {$index <= 8} {incr index} {
-    dict set params tracking_delay_$index 0
-}
+set params [model::read_params [file join $root tests cases model_ideal.txt]]
 set parameter_file [file join $folder ideal_params.txt]
 model::write_params $parameter_file $params
 

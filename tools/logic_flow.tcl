@@ -4,13 +4,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval logic_flow {}
 
-proc logic_flow::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 proc logic_flow::last_lines {path count} {
     if {![file isfile $path]} {
         return ""
@@ -81,8 +74,8 @@ proc logic_flow::main {} {
     } else {
         set folder [file join $root build flow]
     }
-    set flow_home [environment FLOW_HOME]
-    set liberty_dir [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    set flow_home [measure::environment FLOW_HOME]
+    set liberty_dir [file join [measure::environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     set corners {
         slow sg13g2_stdcell_slow_1p08V_125C.lib
         fast sg13g2_stdcell_fast_1p32V_m40C.lib

@@ -319,3 +319,11 @@ proc measure::log_failure {place} {
     }
     return ""
 }
+
+# a variable that signoff or the machine must set
+proc measure::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}

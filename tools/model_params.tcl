@@ -10,13 +10,6 @@ namespace eval model_params {
     variable failures {}
 }
 
-proc model_params::environment {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # 'name = number' of a log as a finite number, scaled to SI
 proc model_params::figure {log name {scale 1.0}} {
     set value [measure::log_value $log $name]
@@ -127,9 +120,9 @@ proc model_params::control_lines {name} {
 
 # one run: title, models and cells, then the body
 proc model_params::deck {title body {stdcells 0}} {
-    set lines [list $title ".include [environment SIGNOFF_HEADER]" ".include [environment SIGNOFF_NETLIST]"]
+    set lines [list $title ".include [measure::environment SIGNOFF_HEADER]" ".include [measure::environment SIGNOFF_NETLIST]"]
     if {$stdcells} {
-        lappend lines ".include [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+        lappend lines ".include [file join [measure::environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     }
     return [list {*}$lines {*}$body .end]
 }
@@ -259,7 +252,7 @@ proc model_params::write_file {path params} {
 }
 
 proc model_params::temperature {} {
-    set value [environment SIGNOFF_TEMP]
+    set value [measure::environment SIGNOFF_TEMP]
     if {![string is double -strict $value]} {
         error "SIGNOFF_TEMP is '$value', not a number"
     }

@@ -9,13 +9,6 @@ source [file join $tools trim.tcl]
 # the samples already run in parallel, so each runs its block decks one at a time
 set model_params::workers 1
 
-proc environment {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 set lsb [expr {0.8 / 1024}]
 set words 32
 set nominal_word 16
@@ -91,8 +84,8 @@ proc quiet_transition {folder params} {
 }
 
 if {[catch {
-    set folder [environment SIGNOFF_DIR]
-    set seed [environment SIGNOFF_SEED]
+    set folder [measure::environment SIGNOFF_DIR]
+    set seed [measure::environment SIGNOFF_SEED]
     if {![string is integer -strict $seed]} {
         error "SIGNOFF_SEED '$seed' is not an integer"
     }
