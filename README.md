@@ -50,10 +50,10 @@ block runs at the same corner. The macro's reference manual is doc/datasheet.md.
 
 ## Results
 
-Figures from the CI run of commit f789b9d on 2026-12-26 (`.ci/run` on a fresh clone with an
+Figures from the CI run of commit 8828993 on 2026-12-26 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with
-`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 40 min 18 s in all). The earlier CI runs of
-dcc7db6, 3a85ffa and 70b3a7a in the same session gave the same figures. The source column
+`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 42 min 27 s in all). The earlier CI runs of
+dcc7db6, 3a85ffa, 70b3a7a and f789b9d in the same session gave the same figures. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
@@ -263,8 +263,8 @@ Five planted faults run in CI, each a patch applied to a copy:
 | tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | 48.38 dB at typ, 48.41 at slow_cold, 48.45 at fast_hot |
 
 The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run of design
-review R7. It took 40 min 18 s, over the aim of 30 minutes: signoff's spec check took 37.1 min,
-set by adc_levels at typ, and the faults 151 s. The dac fault was first caught only at typ and
+review R7. It took 42 min 27 s, over the aim of 30 minutes: signoff's spec check took 39.0 min,
+set by adc_levels at typ, and the faults 155 s. The dac fault was first caught only at typ and
 fast_hot, because the model's comparator noise run stopped on the time step at slow_cold under
 it (design notes, section "Model fault that stopped a block run").
 
@@ -276,29 +276,29 @@ and the sum over them.
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 24 s | 43 s | 11 s |
-| refbuf_step | 261 s | 257 s | 271 s |
-| refbuf_startup | 35 s | 42 s | 34 s |
-| trim_steps | 114 s | 206 s | 65 s |
-| refbuf_noise | 14 s | 23 s | 8 s |
-| top_plate | 292 s | 295 s | 270 s |
-| comparator_noise | 272 s | 288 s | 177 s |
-| tracking | 17 s | 22 s | 16 s |
-| hold_match | 1 s | 2 s | 2 s |
-| logic_spice | 309 s | 233 s, to its stop | 271 s, to its stop |
-| adc_levels | 37.0 min | 28.9 min | 27.1 min |
-| model_sine | 178 s | 189 s | 164 s |
-| comparator_offset, 20 samples | 231 s (1090 s summed) | | |
-| refbuf_offset, 20 samples | 70 s (222 s summed) | | |
-| ladder_tap, 20 samples | 11 s (23 s summed) | | |
-| trim, 30 samples | 1077 s (4586 s summed) | | |
-| logic_bench | 10 s | | |
-| logic_flow | 141 s | | |
+| refbuf_loop | 21 s | 36 s | 10 s |
+| refbuf_step | 250 s | 249 s | 259 s |
+| refbuf_startup | 42 s | 50 s | 38 s |
+| trim_steps | 120 s | 214 s | 74 s |
+| refbuf_noise | 13 s | 29 s | 10 s |
+| top_plate | 243 s | 266 s | 245 s |
+| comparator_noise | 260 s | 297 s | 222 s |
+| tracking | 14 s | 11 s | 16 s |
+| hold_match | 1 s | 1 s | 1 s |
+| logic_spice | 280 s | 210 s, to its stop | 255 s, to its stop |
+| adc_levels | 39.0 min | 30.7 min | 30.0 min |
+| model_sine | 212 s | 208 s | 173 s |
+| comparator_offset, 20 samples | 184 s (889 s summed) | | |
+| refbuf_offset, 20 samples | 70 s (217 s summed) | | |
+| ladder_tap, 20 samples | 14 s (28 s summed) | | |
+| trim, 30 samples | 1241 s (5262 s summed) | | |
+| logic_bench | 8 s | | |
+| logic_flow | 150 s | | |
 
-adc_levels used 127.6, 111.4 and 106.9 CPU-minutes at typ, slow_cold and fast_hot (ngspice
+adc_levels used 136.6, 121.1 and 117.7 CPU-minutes at typ, slow_cold and fast_hot (ngspice
 analysis time of the whole-converter and kit-cell logic runs that reached their end, without the
-model's block runs), against a budget of 15 minutes a corner; at typ 9.5 min of its wall time
-went to the kit-cell logic, one run of which ran twice. model_sine spent 2.4 to 2.9 min of its
+model's block runs), against a budget of 15 minutes a corner; at typ 8.6 min of its wall time
+went to the kit-cell logic, one run of which ran twice. model_sine spent 2.6 to 3.1 min of its
 wall time in its block runs and under 20 s in the model.
 Single-thread times of the benches on an idle machine were not recorded; the design notes give
 the times that were measured on one thread while the benches were designed.

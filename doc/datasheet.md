@@ -76,37 +76,37 @@ says otherwise. The worst corner column gives the corner farthest toward the lim
 column says what each figure comes from: the whole converter or a block on transistors with the
 buffer's extracted core and the other blocks as schematics (extracted), a block schematic alone
 (schematic), or the real-number model with its parameters from such block runs at the same
-corner (model). Noise figures are estimates from .noise. CI f789b9d is the CI run of commit
-f789b9d on 2026-12-26; sweeps is `make model-sweeps` on the sources of dcc7db6. Each row names
+corner (model). Noise figures are estimates from .noise. CI 8828993 is the CI run of commit
+8828993 on 2026-12-26; sweeps is `make model-sweeps` on the sources of dcc7db6. Each row names
 the row of the project's limits that judges it.
 
 | Parameter | Row | Limit | Source | typ | Worst corner | Run |
 | --- | --- | --- | --- | --- | --- | --- |
 | Resolution | | 10 bits | design | 10 | | |
 | Conversion rate | | 50 kS/s | design | 50 kS/s, 12 clocks of 600 kHz | | |
-| Error at eight DC levels | dc_levels_typical, dc_levels_corners | <= 2 LSB at typ, <= 4 LSB at every corner | extracted | 0.92 LSB | 1.03 LSB, fast_hot | CI f789b9d, adc_levels |
-| Codes that fail to ascend | dc_levels_ascending | 0 | extracted | 0 | 0 | CI f789b9d, adc_levels |
-| Power, supply and reference | power | <= 20 uW at typ | extracted, with the kit-cell logic | 11.53 uW (10.61 analog, 0.92 logic) | | CI f789b9d, adc_levels |
-| SNDR, 4.9 kHz at -0.5 dBFS | sndr_worst_corner, sndr_typical_stretch | >= 56 dB at every corner, 59 dB at typ (stretch) | model | 59.86 dB (ENOB 9.65) | 58.99 dB (ENOB 9.51), fast_hot | CI f789b9d, model_sine |
+| Error at eight DC levels | dc_levels_typical, dc_levels_corners | <= 2 LSB at typ, <= 4 LSB at every corner | extracted | 0.92 LSB | 1.03 LSB, fast_hot | CI 8828993, adc_levels |
+| Codes that fail to ascend | dc_levels_ascending | 0 | extracted | 0 | 0 | CI 8828993, adc_levels |
+| Power, supply and reference | power | <= 20 uW at typ | extracted, with the kit-cell logic | 11.53 uW (10.61 analog, 0.92 logic) | | CI 8828993, adc_levels |
+| SNDR, 4.9 kHz at -0.5 dBFS | sndr_worst_corner, sndr_typical_stretch | >= 56 dB at every corner, 59 dB at typ (stretch) | model | 59.86 dB (ENOB 9.65) | 58.99 dB (ENOB 9.51), fast_hot | CI 8828993, model_sine |
 | SNDR, 159 Hz to 24.5 kHz | | | model | 59.60 to 59.86 dB | 58.81 dB at 24.5 kHz, fast_hot | sweeps |
 | DNL, 10 mismatch seeds | | | model | within -0.25 to 0.25 LSB, no missing code | | sweeps |
 | INL, 10 mismatch seeds | | | model | within -0.23 to 0.22 LSB | | sweeps |
-| Model against transistors, eight levels | model_agreement | <= 1 LSB | model and extracted | 1 LSB | 1 LSB | CI f789b9d, adc_levels |
-| Full-scale error after trim, 30 seeds | trim_full_scale | <= 1.5 LSB | model | 0.02 to 0.70 LSB | | CI f789b9d, trim |
-| Full-scale error at word 16, 30 seeds | trim_full_scale_before | printed | model | 0.16 to 6.44 LSB | | CI f789b9d, trim |
-| Trim step, adjacent words | trim_steps, trim_steps_largest | 0.77 to 1.29 mV | extracted | 1.029 to 1.032 mV | 1.029 to 1.035 mV | CI f789b9d, trim_steps |
-| Comparator input noise, rms | comparator_noise_stretch | <= 0.25 LSB (stretch) | schematic | 0.178 LSB | 0.229 LSB, fast_hot | CI f789b9d, comparator_noise |
-| Comparator offset, one sigma, 20 seeds | comparator_offset_sigma | <= 2.0 mV | schematic | 1.94 mV | | CI f789b9d, comparator_offset |
-| Comparator decision, 0.08 mV overdrive | comparator_decision | <= 100 ns | schematic | 15.4 ns | 34.4 ns, slow_cold | CI f789b9d, comparator_noise |
-| Reference noise on vdac, rms | reference_noise | <= 0.10 LSB, unmet | extracted | 0.126 LSB | 0.142 LSB, fast_hot | CI f789b9d, refbuf_noise |
-| Buffer phase margin, whole DAC on vdac | buffer_phase_margin | >= 55 deg | extracted | 73.3 deg | 69.2 deg, fast_hot | CI f789b9d, refbuf_loop |
-| Buffer settling, 1.2 us after the MSB transition | buffer_settling | <= 0.4 mV | extracted | 0.036 mV | 0.086 mV, slow_cold | CI f789b9d, refbuf_step |
-| Buffer settling, heaviest transition | buffer_settling_worst | <= 0.4 mV | extracted | 0.063 mV | 0.377 mV, slow_cold | CI f789b9d, refbuf_step |
-| Buffer start-up from 0 V | refbuf_startup | <= 20 us | extracted | 14.9 us | 18.3 us, slow_cold | CI f789b9d, refbuf_startup |
-| Buffer offset, one sigma, 20 seeds | buffer_offset_sigma | <= 1.5 mV | extracted | 0.91 mV | | CI f789b9d, refbuf_offset |
-| Input delay, signal-dependent part | tracking_delay_spread | <= 10 ns | schematic | 0.34 ns | 3.72 ns, slow_cold | CI f789b9d, tracking |
-| Logic setup slack, 5% derate | logic_setup_slack | >= 0 ns | routed logic | 0.415 ns, slow Liberty | | CI f789b9d, logic_flow |
-| Logic hold slack, 5% derate | logic_hold_slack | >= 0 ns | routed logic | 0.120 ns, fast Liberty | | CI f789b9d, logic_flow |
+| Model against transistors, eight levels | model_agreement | <= 1 LSB | model and extracted | 1 LSB | 1 LSB | CI 8828993, adc_levels |
+| Full-scale error after trim, 30 seeds | trim_full_scale | <= 1.5 LSB | model | 0.02 to 0.70 LSB | | CI 8828993, trim |
+| Full-scale error at word 16, 30 seeds | trim_full_scale_before | printed | model | 0.16 to 6.44 LSB | | CI 8828993, trim |
+| Trim step, adjacent words | trim_steps, trim_steps_largest | 0.77 to 1.29 mV | extracted | 1.029 to 1.032 mV | 1.029 to 1.035 mV | CI 8828993, trim_steps |
+| Comparator input noise, rms | comparator_noise_stretch | <= 0.25 LSB (stretch) | schematic | 0.178 LSB | 0.229 LSB, fast_hot | CI 8828993, comparator_noise |
+| Comparator offset, one sigma, 20 seeds | comparator_offset_sigma | <= 2.0 mV | schematic | 1.94 mV | | CI 8828993, comparator_offset |
+| Comparator decision, 0.08 mV overdrive | comparator_decision | <= 100 ns | schematic | 15.4 ns | 34.4 ns, slow_cold | CI 8828993, comparator_noise |
+| Reference noise on vdac, rms | reference_noise | <= 0.10 LSB, unmet | extracted | 0.126 LSB | 0.142 LSB, fast_hot | CI 8828993, refbuf_noise |
+| Buffer phase margin, whole DAC on vdac | buffer_phase_margin | >= 55 deg | extracted | 73.3 deg | 69.2 deg, fast_hot | CI 8828993, refbuf_loop |
+| Buffer settling, 1.2 us after the MSB transition | buffer_settling | <= 0.4 mV | extracted | 0.036 mV | 0.086 mV, slow_cold | CI 8828993, refbuf_step |
+| Buffer settling, heaviest transition | buffer_settling_worst | <= 0.4 mV | extracted | 0.063 mV | 0.377 mV, slow_cold | CI 8828993, refbuf_step |
+| Buffer start-up from 0 V | refbuf_startup | <= 20 us | extracted | 14.9 us | 18.3 us, slow_cold | CI 8828993, refbuf_startup |
+| Buffer offset, one sigma, 20 seeds | buffer_offset_sigma | <= 1.5 mV | extracted | 0.91 mV | | CI 8828993, refbuf_offset |
+| Input delay, signal-dependent part | tracking_delay_spread | <= 10 ns | schematic | 0.34 ns | 3.72 ns, slow_cold | CI 8828993, tracking |
+| Logic setup slack, 5% derate | logic_setup_slack | >= 0 ns | routed logic | 0.415 ns, slow Liberty | | CI 8828993, logic_flow |
+| Logic hold slack, 5% derate | logic_hold_slack | >= 0 ns | routed logic | 0.120 ns, fast Liberty | | CI 8828993, logic_flow |
 
 ## Curves
 
