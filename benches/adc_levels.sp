@@ -45,7 +45,10 @@ ccode0 code0 0 5f
 cdone done 0 5f
 
 * a 1e12 ohm shunt on every node gives the floating top plate and hold node a dc path
-.option method=gear reltol=1e-4 rshunt=1e12
+* the time step is set by the truncation error of the devices' small charges, so chgtol 1e-12
+* halves the time points; top less hold at every firing stays within 0.075 mV of a run at
+* chgtol 1e-16 and the codes are the same (design notes)
+.option method=gear reltol=1e-5 chgtol=1e-12 rshunt=1e12
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
 adc_levels_logic: the kit-cell logic alone, driven as in one whole-converter run
 * tools/adc_levels.tcl adds the sources of cmp and rdy, each a pwl copy of the edges that the
-* comparator gave in the whole-converter run, and includes the models and cells ahead of it
+* comparator gave in the first whole-converter run, and includes the models and cells ahead of it
 .include build/logic/sar_logic.spice
 
 vvdd vdd 0 {vdd}
 
 .include benches/adc_levels_controls.spice
+
 rcmp cmp_s cmp 100
 rrdy rdy_s rdy 100
 
@@ -42,13 +43,34 @@ cl_done done 0 5f
 
 .option method=gear klu reltol=1e-4 vntol=5e-5 abstol=1e-11 rshunt=1e11
 
+.csparam supply={vdd}
+
 .control
 set num_threads=1
-save i(vvdd)
-tran 10n 30u 0 100n
+save i(vvdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 10n 32.5u 0 100n
 
-* power over the same frame as the whole-converter run
+* power over the frame, as in the whole-converter run
 meas tran ilogic_avg avg i(vvdd) from=10u to=30u
+
+* the word and done one edge after the frame's last firing, which adc_levels checks against the
+* code of the whole-converter run
+let half = supply/2
+meas tran done_end find v(done) at=32.4u
+meas tran code9_end find v(code9) at=32.4u
+meas tran code8_end find v(code8) at=32.4u
+meas tran code7_end find v(code7) at=32.4u
+meas tran code6_end find v(code6) at=32.4u
+meas tran code5_end find v(code5) at=32.4u
+meas tran code4_end find v(code4) at=32.4u
+meas tran code3_end find v(code3) at=32.4u
+meas tran code2_end find v(code2) at=32.4u
+meas tran code1_end find v(code1) at=32.4u
+meas tran code0_end find v(code0) at=32.4u
+let logic_code = 512*(code9_end gt half) + 256*(code8_end gt half) + 128*(code7_end gt half) + 64*(code6_end gt half) + 32*(code5_end gt half) + 16*(code4_end gt half) + 8*(code3_end gt half) + 4*(code2_end gt half) + 2*(code1_end gt half) + (code0_end gt half)
+let logic_done = done_end gt half
+echo logic_code = $&logic_code
+echo logic_done = $&logic_done
 rusage all
 .endc
 .end

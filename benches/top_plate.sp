@@ -90,6 +90,9 @@ xcompare vdd 0 hold top cmp_clk cmp rdy comparator
 * reservoir on vdac, as at the top level
 xreservoir vdac 0 cap_cmim w=81u l=81u
 
+* ac probe for the top plate's capacitance, idle in the transients
+itop 0 top dc 0 ac 0
+
 * comparator outputs, wiring and the logic inputs
 ccmp cmp 0 20f
 crdy rdy 0 20f
@@ -116,9 +119,14 @@ cwd0 d0 0 12f
 
 .control
 set num_threads=1
-save top vdac cmp b9
+save top vdac cmp b9 hold vmid
++ @n.xsample.xstopn.nsg13_lv_nmos[ide] @n.xsample.xstopn.nsg13_lv_nmos[ise]
++ @n.xsample.xstopp.nsg13_lv_pmos[ide] @n.xsample.xstopp.nsg13_lv_pmos[ise]
++ @n.xsample.xsholdn.nsg13_lv_nmos[ide] @n.xsample.xsholdn.nsg13_lv_nmos[ise]
++ @n.xsample.xsholdp.nsg13_lv_pmos[ide] @n.xsample.xsholdp.nsg13_lv_pmos[ise]
 let tc = 1/600k
 let t_sample = 2*tc
+let t_open = t_sample + 50n
 let t_last = 12*tc + 0.1u
 let vhigh = @vdd[dc]
 
@@ -166,6 +174,20 @@ foreach case 0 1 2
     let k = k + 1
   end
 
+  * leakage charge into top and hold through their switches while open, from the dc terminal
+  * currents. psp gives ide and ise for the terminals that it takes as drain and source, which
+  * trade places with the sign of vds, and a pmos current with the opposite sign
+  let top_n = @n.xsample.xstopn.nsg13_lv_nmos[ide]*(v(top) ge v(vmid)) + @n.xsample.xstopn.nsg13_lv_nmos[ise]*(v(top) lt v(vmid))
+  let top_p = @n.xsample.xstopp.nsg13_lv_pmos[ide]*(v(top) le v(vmid)) + @n.xsample.xstopp.nsg13_lv_pmos[ise]*(v(top) gt v(vmid))
+  let hold_n = @n.xsample.xsholdn.nsg13_lv_nmos[ide]*(v(hold) ge v(vmid)) + @n.xsample.xsholdn.nsg13_lv_nmos[ise]*(v(hold) lt v(vmid))
+  let hold_p = @n.xsample.xsholdp.nsg13_lv_pmos[ide]*(v(hold) le v(vmid)) + @n.xsample.xsholdp.nsg13_lv_pmos[ise]*(v(hold) gt v(vmid))
+  let top_leak = top_p - top_n
+  let hold_leak = hold_p - hold_n
+  meas tran top_charge integ top_leak from=$&t_open to=$&t_last
+  meas tran hold_charge integ hold_leak from=$&t_open to=$&t_last
+  let leak_charge = top_charge - hold_charge
+  set charge$case = "$&leak_charge"
+
   let low_mv = 1000*low
   let over_mv = 1000*(high - vhigh)
   set low$case = "$&low_mv"
@@ -202,5 +224,30 @@ end
 echo top_min_mv = $&top_min_mv
 echo top_over_vdd_mv = $&top_over_vdd_mv
 echo vdac_min_v = $&vdac_min_v
+
+* top plate's capacitance as hold_match takes it, switch open, trk low and the comparator in reset
+alter vsample dc=0
+alter vtrack dc=0
+alter itop ac=1
+ac lin 1 1meg 1meg
+let top_pf = 1e12/(2*pi*1e6*mag(v(top)))
+
+* leakage drift of top less hold from the switch opening to the last decision, signed per case,
+* the largest magnitude as the figure
+let drift0 = 1e3*$charge0/(top_pf*1e-12)
+let drift1 = 1e3*$charge1/(top_pf*1e-12)
+let drift2 = 1e3*$charge2/(top_pf*1e-12)
+let top_drift_mv = abs(drift0)
+if abs(drift1) > top_drift_mv
+  let top_drift_mv = abs(drift1)
+end
+if abs(drift2) > top_drift_mv
+  let top_drift_mv = abs(drift2)
+end
+echo top_pf = $&top_pf
+echo top_drift_mv_near_full = $&drift0
+echo top_drift_mv_full_word0 = $&drift1
+echo top_drift_mv_near_zero = $&drift2
+echo top_drift_mv = $&top_drift_mv
 .endc
 .end

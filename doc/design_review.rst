@@ -223,3 +223,110 @@ the plates.
        runs known-answer copies with +6 mV, -3 mV, +12 mV and -12 mV in series with the hold
        input.
      - yes
+
+Findings on the built converter
+-------------------------------
+
+The converter as built was read as netlists, benches, model and notes, with a few short block
+runs (the top plate's and hold node's impedance with the bit switches in a code state, the
+sample switch's leakage, the comparator pair's gate currents). A later reading of the plan for
+the power-down mode and the bootstrapped input switch added R19, R22 and R24 to R26, checked by
+single-device runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R17
+     - The hold capacitor matched the top plate at DC only. With the plates on the slow vss
+       switches of R14 and on the reservoir, the top plate fell to 5.27 pF at 30 MHz in the
+       state of code 16 while the hold stayed at 6.79 pF, so the pair's channel charge at
+       firing lifted the top plate more than the hold, by an amount that moved with the code.
+     - +0.4 LSB offset, model_agreement at its limit
+     - A second vss switch per bit, as wide as the vdac switch, closes about 33 ns after the
+       slow one. The plates on vdac still float on the reservoir at the comparator's speed,
+       which leaves the state of code 1008 open.
+     - trip_point bisects the input in the states of codes 16, 511, 512 and 1008 at reltol
+       1e-5 at every corner, own rows trip_point_worst and trip_point_spread; hold_match
+       prints the top plate and hold at 1, 30 and 100 MHz with the real switches in a code
+       state; the model takes its trip points from the same deck.
+     - partly
+   * - R18
+     - At fast_hot near full scale the top-plate switch's NMOS leaks from vmid into a top plate
+       near vss while the hold switch has no voltage across it.
+     - gain error that grows with temperature
+     - Narrower and stacked switches were tried; each cut the leakage but left the top plate
+       unsettled after tracking at slow_cold. Not mended.
+     - top_plate prints the drift of top less hold from leakage over the conversion, own row
+       top_plate_drift at every corner.
+     - partly
+   * - R19
+     - vmid's string and decoupling settle with a time constant near 42 us, so after power-up
+       the top plate goes below vss in the MSB trial for about 76 us.
+     - wrong codes after power-up or wake-up
+     - A pre-charge of vmid with the power-down mode.
+     - wake_up_us, with the power-down mode
+     - no
+   * - R20
+     - Above the buffer's loop crossover d2 follows vdac through Cc and R8, so vdac follows
+       vdd.
+     - accuracy with a real supply
+     - Cascode (indirect) compensation was tried in five forms on the schematic; those that
+       reached 20 dB missed buffer_settling. The datasheet states a ripple limit.
+     - supply_ripple: AC from vdd to vdac and to top less hold at 600 kHz and 1.2 MHz, and a
+       transient with 5 mV of 600 kHz ripple, at every corner, own row supply_rejection.
+     - partly
+   * - R21
+     - adc_levels ran at reltol 1e-4, where the comparator benches decide wrongly within 0.2
+       to 0.3 mV, and its offset term had no source large enough.
+     - offset and model agreement unresolved
+     - Run 0 was rerun at reltol 1e-5 with chgtol 1e-13 and 1e-16: no code moved, and top
+       less hold before every firing stayed within 0.05 mV. adc_levels now runs at reltol
+       1e-5 and chgtol 1e-12, within 0.075 mV of the tightest run at half the time points.
+     - the reruns, recorded in the design notes
+     - yes
+   * - R22
+     - The bootstrap capacitor of the planned input switch would be charged only while the
+       converter decides, so the first frame after idle, reset or power-down converts with a
+       drained gate bus.
+     - wrong first code after idle
+     - Cb held on vdd with boot low at every time but tracking.
+     - boot_vgs_ratio and first_frame_error_lsb, with the bootstrapped switch
+     - no
+   * - R23
+     - Inputs a quarter LSB either side of a transition differ by 0.18 mV at the top plate,
+       inside the band in which the comparator benches decide wrongly at reltol 1e-4, so a
+       whole-converter offset figure measures the tolerance.
+     - offset unresolved
+     - The in-situ trip point comes from a short deck at reltol 1e-5.
+     - trip_point (R17); make test runs a known-answer copy with a shift of about 0.3 mV in
+       series with the hold input, read back with its size and sign.
+     - yes
+   * - R24
+     - A pre-charge band of 0.35 to 0.45 V is wider than the top plate's margin after
+       wake-up.
+     - wrong codes near full scale after wake-up
+     - The pre-charge lands within 10 mV of the settled vmid.
+     - wake_up_us and a top_plate case at vmid 10 mV low, with the power-down mode
+     - no
+   * - R25
+     - CI took 42 min 27 s on 8 cores, adc_levels alone about 375 CPU-minutes, and the plan's
+       table still said 9.5 minutes a whole-converter run.
+     - CI budget
+     - The time step of a whole-converter run is set by chgtol, not trtol; chgtol 1e-12 at
+       reltol 1e-5 halves its time points. The kit-cell logic runs once, on run 0's edges,
+       beside the other runs.
+     - the timed CI run, its figures in the README
+     - yes
+   * - R26
+     - A capacitor from d2 to vdd adds a pole inside the loop's crossover.
+     - phase margin
+     - Dropped; indirect compensation was tried instead (R20).
+     - refbuf_loop and supply_ripple
+     - yes

@@ -3,11 +3,11 @@
 # Each run's first frame carries the level visited before its two counted levels, so every
 # level keeps its predecessor of the order 16, 1008, 158, 866, 299, 725, 441, 583.
 # The whole-converter runs co-simulate the logic's rtl. At typ, where power is judged, the
-# kit-cell logic then runs alone on the comparator edges of each run, and its supply power over
-# the same frame is added to the converter's. At slow_cold it stops on the time step as the
-# whole converter did with it, so the other corners print the analog part alone.
-# The model's block runs go beside the whole-converter runs, and the model then converts the
-# same frames from reset, for model_difference_lsb.
+# kit-cell logic runs alone beside them over the same frame, with a timed stand-in for the
+# comparator, and its supply power is added to the converter's. The other corners print the
+# analog part alone.
+# The model's block runs, with the in-situ trip points, go beside the whole-converter runs, and
+# the model then converts the same frames from reset, for model_difference_lsb.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model.tcl]
@@ -21,8 +21,6 @@ set vref [measure::environment SIGNOFF_VREF]
 set stdcells [file join [measure::environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set corner [measure::environment SIGNOFF_CORNER]
 set runs {{16 16 1008} {1008 158 866} {866 299 725} {725 441 583}}
-# end of the kit-cell logic run, the tran of adc_levels_logic.sp
-set stop 30e-6
 
 # deck lines after the title, with whole paths for includes and the compiled rtl, less .end
 proc deck_body {name} {
@@ -48,6 +46,7 @@ proc collect {place channel log} {
             lappend ::failures "[file tail $place] exited with an error"
         }
         close $log
+        lappend ::finished $place
         incr ::running -1
     }
 }
@@ -88,6 +87,7 @@ proc give_up {} {
 }
 
 set failures {}
+set finished {}
 set running 0
 
 # whole converter, logic co-simulated
@@ -105,85 +105,98 @@ set blocks [file join $folder blocks]
 file mkdir $blocks
 set file [open [file join $blocks blocks.tcl] w]
 puts $file [list source [file join $root tools model_params.tcl]]
-puts $file [list model_params::corner $blocks]
+puts $file [list model_params::corner $blocks 1]
 close $file
 launch $blocks {} {tclsh blocks.tcl}
 
-wait_all
+# A logic run that stops on the time step at a clock edge is run again with the next of these
+# option sets, in this order, and the first that reaches the end gives the power. Which run
+# stops changes with the option set, and runs that reached the end agreed within 1%.
+set option_sets {
+    {}
+    {{tran 10n 32.5u 0 100n} {tran 10n 32.5u 0 20n}}
+    {{vntol=5e-5 abstol=1e-11} {vntol=1e-6 abstol=1e-12}}
+    {{method=gear} {method=trap}}
+}
+proc logic_lines {changes} {
+    set lines [deck_body adc_levels_logic.sp]
+    foreach {from to} $changes {
+        if {[lsearch -glob $lines "*$from*"] < 0} {
+            error "adc_levels_logic.sp has no '$from' to change"
+        }
+        set lines [lmap line $lines {string map [list $from $to] $line}]
+    }
+    return [list "adc_levels logic run" ".include $::header" ".include $::stdcells" {*}$lines]
+}
+
+# a stopped logic run is judged from its log below, not by its exit
+proc forgive {place} {
+    set ::failures [lsearch -all -inline -not -exact $::failures "[file tail $place] exited with an error"]
+}
+
+# the comparator's edges in a whole-converter run, as sources for the logic alone
+proc edge_sources {place} {
+    set table [measure::read_table [file join $place adc_levels.txt]]
+    set sources {}
+    foreach name {cmp rdy} {
+        set points [measure::logic_pwl $table $name $::vdd 1e-9 $::logic_stop]
+        lappend sources "v$name ${name}_s 0 pwl([join $points])"
+    }
+    return $sources
+}
+
+# kit-cell logic alone on run 0's edges, started as soon as run 0 ends
+set logic [expr {$corner eq "typ"}]
+set logic_stop 32.5e-6
+set run0 [file join $folder run0]
+set logic_place [file join $folder logic]
+set logic_started 0
+while {$running > 0} {
+    vwait ::running
+    if {$logic && !$logic_started && $run0 in $finished && [measure::log_failure $run0] eq ""} {
+        set logic_sources [edge_sources $run0]
+        launch $logic_place [list {*}[logic_lines {}] {*}$logic_sources .end]
+        set logic_started 1
+    }
+}
 set wall [expr {([clock milliseconds] - $started) / 60000.0}]
+if {$logic_started} {
+    forgive $logic_place
+}
 foreach index {0 1 2 3} {
     check_log [file join $folder run$index]
 }
 give_up
 
-# kit-cell logic alone, on the comparator edges of each run
-set logic [expr {$corner eq "typ"}]
 if {$logic} {
-    set started [clock milliseconds]
-    set body [deck_body adc_levels_logic.sp]
-    set sources {}
-    foreach index {0 1 2 3} {
-        set table [measure::read_table [file join $folder run$index adc_levels.txt]]
-        foreach name {cmp rdy} {
-            set points [measure::logic_pwl $table $name $vdd 1e-9 $stop]
-            dict lappend sources $index "v$name ${name}_s 0 pwl([join $points])"
-        }
-    }
-
-    # A run that stops on the time step at a clock edge is run again with the next of these
-    # option sets, in this order, and the first that reaches the end gives the power. Which run
-    # stops changes with the option set, and the runs that reach the end agree within 1%.
-    set option_sets {
-        {}
-        {{tran 10n 30u 0 100n} {tran 10n 30u 0 20n}}
-        {{vntol=5e-5 abstol=1e-11} {vntol=1e-6 abstol=1e-12}}
-        {{method=gear} {method=trap}}
-    }
-    set waiting {0 1 2 3}
-    set logic_place {}
     set number 0
-    foreach changes $option_sets {
-        set lines [list {*}$body]
-        foreach {from to} $changes {
-            if {[lsearch -glob $lines "*$from*"] < 0} {
-                error "adc_levels_logic.sp has no '$from' to change"
-            }
-            set lines [lmap line $lines {string map [list $from $to] $line}]
-        }
-        foreach index $waiting {
-            set place [file join $folder logic$index[expr {$number ? "_options$number" : ""}]]
-            dict set logic_place $index $place
-            launch $place [list "adc_levels logic run $index, option set $number" ".include $header" ".include $stdcells" {*}$lines {*}[dict get $sources $index] ".end"]
-        }
-        wait_all
-        set stopped {}
-        foreach index $waiting {
-            set failure [measure::log_failure [dict get $logic_place $index]]
-            if {$failure ne ""} {
-                lappend stopped $index
-                set failures [lsearch -all -inline -not -exact $failures "[file tail [dict get $logic_place $index]] exited with an error"]
-                puts "logic run $index stopped with option set $number, see [file tail [dict get $logic_place $index]]/run.log"
-            } else {
-                puts "logic_run${index}_option_set = $number"
-            }
-        }
-        set waiting $stopped
-        if {![llength $waiting]} {
+    while {[measure::log_failure $logic_place] ne ""} {
+        puts "logic run stopped with option set $number, see [file tail $logic_place]/run.log"
+        incr number
+        if {$number >= [llength $option_sets]} {
+            lappend failures "logic run stopped with every option set"
             break
         }
-        incr number
-    }
-    set logic_wall [expr {([clock milliseconds] - $started) / 60000.0}]
-    foreach index $waiting {
-        lappend failures "logic run $index stopped with every option set"
+        set logic_place [file join $folder logic_options$number]
+        launch $logic_place [list {*}[logic_lines [lindex $option_sets $number]] {*}$logic_sources .end]
+        wait_all
+        forgive $logic_place
     }
     give_up
+    puts "logic_option_set = $number"
+    set logic_log [file join $logic_place run.log]
+    set logic_code [measure::log_value $logic_log logic_code]
+    set logic_done [measure::log_value $logic_log logic_done]
+    set run0_code [lindex [measure::conversions [measure::read_table [file join $run0 adc_levels.txt]] $vdd] 0 2]
+    if {$logic_code != $run0_code || $logic_done != 1} {
+        error "the kit-cell logic gave code $logic_code and done $logic_done on the edges of run 0, which converted to $run0_code"
+    }
+    set logic_power [measure::power_uw [list $vdd [measure::log_value $logic_log ilogic_avg]]]
 }
 
 # conversions, top-plate excursions and power
 set conversions {}
 set analog_power 0.0
-set logic_power 0.0
 set cpu 0.0
 set top_low {}
 set top_high {}
@@ -211,11 +224,9 @@ foreach index {0 1 2 3} {
     set supplies [list $vdd [measure::log_value $log ivdd_avg] $vref [measure::log_value $log ivref_avg]]
     set analog_power [expr {$analog_power + [measure::power_uw $supplies] / 4.0}]
     set cpu [expr {$cpu + [measure::log_value $log {Total analysis time \(seconds\)}] / 60.0}]
-    if {$logic} {
-        set logic_log [file join [dict get $logic_place $index] run.log]
-        set logic_power [expr {$logic_power + [measure::power_uw [list $vdd [measure::log_value $logic_log ilogic_avg]]] / 4.0}]
-        set cpu [expr {$cpu + [measure::log_value $logic_log {Total analysis time \(seconds\)}] / 60.0}]
-    }
+}
+if {$logic} {
+    set cpu [expr {$cpu + [measure::log_value $logic_log {Total analysis time \(seconds\)}] / 60.0}]
 }
 
 # the model at this corner on the same frames, from reset as each run
@@ -255,6 +266,3 @@ puts [format "top_min_mv = %.1f" [expr {1000 * $top_low}]]
 puts [format "top_over_vdd_mv = %.1f" [expr {1000 * ($top_high - $vdd)}]]
 puts [format "cpu_minutes = %.1f" $cpu]
 puts [format "wall_minutes = %.1f" $wall]
-if {$logic} {
-    puts [format "logic_wall_minutes = %.1f" $logic_wall]
-}

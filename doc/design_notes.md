@@ -234,7 +234,7 @@ several evaluations of 1868 PSP transistors at about 10 ms each (95% of the time
 maximum step and a lead-in one cycle shorter bring it to 260 s. reltol 1e-3 or trtol 20 halve
 the points but stop on the time step at a clock edge.
 
-## Kit-cell logic alone stops on the time step (open)
+## Kit-cell logic alone stops on the time step
 
 With its own options, logic_spice stops with 'timestep too small' at the start of a clock edge
 at slow_cold (21.87 us) and fast_hot (28.53 us), while typ runs the whole frame with no failed
@@ -243,6 +243,7 @@ solver in place of KLU (1.87 us) and with smooth sources that set no breakpoints
 flat stretch 54 ns before a clock edge). This is the stop that halted the whole converter with
 the kit-cell logic, and its cause is not found. logic_spice_failures is open in signoff/pending
 at those two corners.
+The frame now runs as segments (section "Kit-cell logic alone run as segments").
 
 ## Top plate below vss after sampling
 
@@ -585,3 +586,263 @@ The trim procedure reads codes with the model's noise on, as a tester reads them
 estimate of the last transition carries that noise. At sample 13 of the CI run it picked word
 15 with a noiseless error of 0.69 LSB, where word 16 had 0.66 LSB. Both lie well inside the
 1.5 LSB limit; the procedure's tests hold it to the rule it states on noiseless code lists.
+
+## Whole-converter run time and tolerance
+
+Run 0 of adc_levels at typ (levels 16, 16 and 1008, extracted buffer) was profiled outside CI,
+each variant on one thread of this machine while other simulations shared its cores, so the
+counts of time points are compared and not the seconds.
+
+| Variant (first 30 us unless stated) | time points | iterations |
+| --- | --- | --- |
+| the deck as it was (reltol 1e-4) | 10976 | 36742 |
+| dac units without the kit model's 55 mOhm series resistor | 10719 | 35897 |
+| refbuf as its schematic in place of the extracted core | 14616 | 47812 |
+| the deck as it was, whole run of 74 us | 34305 | 114867 |
+
+About 90% of the points lie within 40 ns of a firing edge and 20 ns of a falling clock edge
+during the conversion (some 650 points a bit), where the step falls to a few picoseconds while the
+comparator, the switch drivers and the kit buffers at the logic's boundary switch. Over the
+first 17.6 us, trtol (1 or 20), itl4 (30 or 100) and 1 ns edges on the logic's bridges left the
+4569 time points exactly as they were, while reltol 1e-3 halved them, reltol 1e-5 doubled them
+(8832) and chgtol 1e-13 halved them (2409). The step is set by the truncation error of the
+devices' small charges against chgtol, not by trtol.
+
+The tolerances were then compared over the whole of run 0 (design review R21), reading top less
+hold 1 ns before each of the 30 firings and the three codes, against a run at reltol 1e-5 and
+chgtol 1e-16:
+
+| Options | time points | top less hold against reltol 1e-5, chgtol 1e-16 | codes |
+| --- | --- | --- | --- |
+| reltol 1e-5, chgtol 1e-16 | 170739 | | 17, 17, 1009 |
+| reltol 1e-4, chgtol 1e-14 (the deck as it was) | 34305 | within 0.048 mV | 17, 17, 1009 |
+| reltol 1e-5, chgtol 1e-13 | 36040 | within 0.030 mV | 17, 17, 1009 |
+| reltol 1e-5, chgtol 1e-12 | 17282 | within 0.075 mV | 17, 17, 1009 |
+
+No code moves between the tolerances, and the supply currents agree within 0.01%. The offset of
+the converter is therefore not numerical: before the LSB firing of level 16 top less hold reads
+-0.74 mV where the DAC and the sampled input give +0.29 mV, and the same shift of about -0.9 mV
+stands before the later firings of every frame and at level 1008. adc_levels now runs at reltol
+1e-5 and chgtol 1e-12, which halves its time points against the deck as it was.
+
+The shift is not there at sampling. Against the DAC and the sampled input, top less hold reads
+-0.20 mV before the MSB firing of level 16 and falls by about 0.1 mV at each firing after it, to
+-1.02 mV before the LSB firing. The hold node sampled vmid at 0.353 V in this run, because the
+top plate and hold node, which the operating point leaves apart from vmid while the logic's
+outputs are low, share their charge with vmid when tracking starts after reset, and vmid recovers
+with its 42 us time constant. A run with vmid, the top plate and the hold node started at the
+string's 0.4 V (.ic) moved top less hold before each firing by at most 0.11 mV and read the same
+codes, so the unsettled vmid is not the cause either. trip_point fires once after each sample
+and does not see this growth, which appears only over a conversion of ten firings; its cause is
+not traced.
+
+## Kit-cell logic on a timed comparator
+
+To start the kit-cell logic run of adc_levels beside the whole-converter runs, its comparator
+edges were first drawn from a timed stand-in (rdy 13 ns after each firing edge, cmp 2 ns ahead)
+in place of the edges recorded in a whole-converter run. The kit-cell logic then began a new
+frame at the seventh firing and never raised done, while the rtl in Icarus, given the same edges,
+converted the word. The same netlist on the recorded edges of run 0 converted the frame to the
+code of the whole-converter run (17) and raised done. The cause was not traced. adc_levels runs
+the logic once on the recorded edges of run 0, as soon as that run ends and beside the other
+three, and fails unless the logic's code and done match run 0's first conversion. The earlier
+four logic runs, one after each whole-converter run, checked no output.
+
+## Supply rejection of the reference buffer (open)
+
+supply_ripple drives vdd through 2 ohm with every block of the reference path, the DAC in the
+conversion state of code 1008 at trim word 16, the sample switch with its hold capacitor and the
+comparator on that one supply, and the bias current taken from vdd. On the extracted buffer at
+typ, vdac follows vdd with 5.1 dB of rejection at 600 kHz and 2.7 dB at 1.2 MHz, and top less hold
+with 5.7 and 3.3 dB. 5 mV of 600 kHz ripple moves top less hold by 2.6 mV (3.3 LSB) at typ. This
+confirms the estimate of the design review: above the loop's crossover the Miller capacitor holds
+d2 on vdac, so M6's vsg carries the ripple. The AC figure and the transient agree (5 mV less
+5.7 dB is 2.6 mV).
+
+| Figure (extracted buffer, other blocks schematic) | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| vdd to vdac at 600 kHz / 1.2 MHz (dB) | 5.13 / 2.69 | 6.57 / 3.66 | 4.15 / 2.13 |
+| vdd to top less hold at 600 kHz / 1.2 MHz (dB) | 5.69 / 3.25 | 7.09 / 4.18 | 4.75 / 2.74 |
+| top less hold, 5 mV of 600 kHz ripple, peak (mV) | 2.60 | 2.22 | 2.90 |
+| ripple for 0.25 LSB, scaled linearly (mV) | 0.375 | 0.440 | 0.337 |
+
+Indirect compensation was tried on the schematic. Each mirror side was split into two series
+halves with the gate on d1 (a 1.5 um half on vdd and a 0.5 um half above it), and Cc was returned
+to the node between them (split2), which is a low-impedance node, so that d2 is free of vdac at
+high frequency. Figures are from the schematic at typ with the DAC of refbuf_loop on vdac unless
+stated.
+
+| Attempt | Change | phase margin | settling (MSB / heaviest) | rejection at 600 kHz / 1.2 MHz |
+| --- | --- | --- | --- | --- |
+| 1 | mirror split 1 um / 1 um, Cc on split2, M8 as before (R8 gm6 = 4.1) | -6 deg, crossover 5 MHz | not run | 11.8 / 9.1 dB |
+| 2 | as 1, M8 200 um (R8 gm6 = 0.35) | 97 deg, crossover 2.5 MHz | not run | 10.3 / 5.9 dB |
+| 3 | mirror split 1.5 um / 0.5 um at 48 um2 a side, a copy of Cc from split1 to vss, 0.5 pF from d2 to vdd, replica M10 2 um / 2 um, M8 50 um (R8 gm6 = 0.29) | 78.2 deg (80.2 slow_cold, 77.0 fast_hot) | 0.57 / 0.67 mV | 33.5 / 22.6 dB (36.8 / 27.1 slow_cold), supply_ripple |
+| 4 | as 3, M7 doubled to 10 um (3.7 uA and 4.4 uW more) | not rerun | 0.20 / 0.51 mV typ, 0.079 / 0.051 mV slow_cold | as 3 |
+| 5 | as 3, with 0.2 pF or 0.5 pF from d2 to out beside the indirect path | 75.0 / 71.7 deg | MSB 0.095 / 0.025 mV (frames alone, heaviest not read) | 24.4 / 16.4 dB and 18.4 / 11.3 dB |
+
+Attempt 1 peaked because R8 in series with Cc makes the Cc branch resistive above 1/(R8 Cc), and
+the local loop through M6, Cc, M12 and d2 then rings near 3 MHz. Attempt 2 showed why the
+rejection stayed low: split2 follows vdd, so Cc draws the ripple current sCc vdd out of the mirror
+and into d2 as before. Putting the mirror alone on a clean supply gave 28.5 dB. Attempt 3 cancels
+that current with an equal capacitor from split1 to vss, whose current the mirror returns into d2
+with the opposite sign; the residue at 1.2 MHz is set by the mirror's own pole, which is why the
+mirror was halved. The 0.5 pF from d2 to vdd was needed because without it the local loop gain
+reached 0 dB again near 5 MHz, where the switches of the DAC make the load look smaller.
+In attempt 3, supply_ripple gave 0.104 mV of error for 5 mV of ripple at typ (0.083 at
+slow_cold, with the comparator still firing in the transient). fast_hot was not measured,
+because the bench's operating point failed there with that netlist, while it converges with the
+present buffer. R8 in this topology no longer cancels a zero. It damps the output pole pair, whose Q rises
+with R8 gm6 Cc^2 / (CL Cd), so a resistance that tracks 1/gm6 keeps that damping over corners.
+With R8 gm6 at 1.2 the phase margin fell to 47 degrees.
+
+Attempts 3 and 4 miss buffer_settling. After the MSB kick, vdac overshoots by 71 to 76 mV and
+comes back only at the slew rate of the M7 sink. The Miller current now reaches d2 through the
+cascode, so d2 swings about alpha Cc / Cd (near 3) times the kick on vdac, and M6 turns on
+exponentially. The original buffer overshoots by 26 mV. Other single changes to attempt 3, run
+through the refbuf_step frames alone, gave the following MSB error at typ (overshoot in
+parentheses): 1 pF from d2 to vdd, 0.79 mV (66 mV); R8 four times larger, 3.6 mV (95 mV); an 8 kOhm
+source resistor on M6 (an ideal test), 0.32 mV (48 mV); a 1 um / 1 um split with 1 pF on d2,
+0.38 mV (72 mV).
+
+Attempt 5 shows the trade-off directly. A direct Miller path that is large enough to hold d2
+near vdac during the kick brings the overshoot back (38 mV with 0.5 pF) and the rejection down
+with it. No attempt met 20 dB at 1.2 MHz together with buffer_settling. The buffer is unchanged,
+and supply_rejection stays open. The datasheet can state the ripple
+limit that supply_ripple prints (ripple_limit_mv), which is the 600 kHz ripple on vdd that keeps
+the error of top less hold under 0.25 LSB, scaled linearly from the 5 mV run.
+
+## Leakage onto the top plate (open)
+
+At fast_hot near full scale the top plate sits within about 30 mV of vss in the MSB trial.
+The NMOS of the top-plate switch, with vmid on its far side, then leaks into the top plate,
+while its copy on the hold node has no voltage across it. top_plate now prints this drift as
+top_drift_mv. The figure is the charge that the top-plate switch passes into the top plate,
+less the charge that the hold switch passes into the hold node, from 50 ns after the sampling
+edge to the last decision, over the top plate's capacitance. The charges are the integrals of
+the DC terminal currents (PSP's ide and ise) of the switch devices, so the charge that the
+junction and overlap capacitances move back and forth is left out. The capacitance comes from
+an AC analysis at the end of the deck, with the switch open and trk low, as hold_match measures
+it (6.21 pF at fast_hot, schematic). The figure is the largest magnitude of the three cases, and
+each case is also printed with its sign.
+
+PSP reports ide and ise for the terminals that it takes as drain and source. These terminals
+trade places with the sign of vds, and a PMOS current carries the opposite sign. The bench
+therefore picks the terminal on the top plate from the node voltages at each time point. The
+rule was checked at one operating point against the current in a voltage source on the node,
+in both directions of vds (ff, 85 C, top at 0.03 V and at 0.8 V, vmid at 0.4 V): 2.099 nA and
+10.4 pA into the node, read both ways.
+
+With the switch as built, top_drift_mv reads 0.0081 mV at typ, 0.0001 mV at slow_cold and
+0.556 mV at fast_hot (extracted refbuf, the last from the 0.79 V case at word 16), against the
+0.078 mV (0.1 LSB) row. The fast_hot drift comes from the NMOS. The PMOS's junction leakage,
+about 0.5 fC over the conversion, is nearly the same on both nodes. Narrower or stacked NMOS devices cut the leakage but cannot settle the
+top plate within tracking at slow_cold. After a full-scale rise on every bottom plate, the top
+plate comes down through the PMOS until it nears vmid, which the step has lifted to 0.48 V, and
+the NMOS then finishes alone with about 0.6 V of gate drive and its body effect. The settling
+runs below used the ladder, the DAC and the comparator with every bottom plate stepped through
+100 Ohm, and read top less hold 3.3 us after the step (schematic, slow_cold).
+
+| Top-plate NMOS, hold copy the same | Drift, fast_hot | Top less hold after 3.3 us, rise / fall |
+| --- | --- | --- |
+| 4 um by 0.13 um, as built | 0.49 mV, 0.54 mV after the bit switches changed | -0.8 uV / 0.03 uV |
+| two 0.5 um by 0.13 um in series | 0.032 mV | 12.1 mV / 0.06 uV |
+| 0.5 um by 0.13 um | 0.04 mV, estimated from the leakage | 1.67 mV / -0.08 uV |
+| 0.7 um by 0.13 um | 0.06 mV, estimated from the leakage | 112 uV / 0.04 uV |
+
+Longer channels do not help. These devices leak more as L grows (at ff and 85 C, 1 um wide:
+0.37 nA at L = 0.13 um, 0.85 nA at 0.18 um and 1.63 nA at 0.25 um; 4 um wide: 2.0 nA at
+0.13 um and 14 nA at 1 um), and their conduction at slow_cold grows in about the same
+proportion, so the ratio of the two stays within 15% from 0.13 to 0.25 um. The switch stays at 4 um. A gate held at vdd above vmid while tracking (a
+bootstrapped gate, as for the input switch), which would let a 0.5 um NMOS settle, is not built.
+
+## Kit-cell logic alone run as segments
+
+logic_spice stopped with 'timestep too small' at slow_cold (21.87 us) and fast_hot (28.53 us).
+It now runs as segments from tools/logic_spice.tcl. Every segment saves every node and writes a
+binary raw file. When a segment stops on the time step, the next one starts from the last
+accepted point. It gets an .ic on every node voltage of that point and its sources redrawn as
+PWL from that instant, and it runs to the end of the frame. At most eight segments are run,
+and any other error, a failed operating point or a log without its closing line fails the
+bench. The deck's own checks then run on the joined waveforms, loaded back into ngspice.
+
+The restart takes an operating point with each node held by its .ic rather than uic. The PSP
+devices have an internal gate node behind their gate resistance (#gp), which .ic cannot name
+("IC on non-existent node, ignored"), and uic would start it at 0 V. The sources are sampled
+once on 50 ps steps and thinned to their corners, because the transient sets no breakpoint at
+the end of a pulse edge. Sampled with the bench's 100 ns maximum step, the clock edge at the
+slow_cold stop was redrawn 3.9 ns long in place of 2 ns.
+
+With this, logic_spice runs its frame with no failed check at every corner (schematic of the
+kit cells). typ needs one segment, slow_cold two (stop at 21.8657 us) and fast_hot two (stop at
+28.5329 us). power_uw reads 1.015 uW at typ, 0.757 at slow_cold and 3.321 at fast_hot.
+
+After a stopped transient, batch ngspice also prints 'incomplete or empty netlist ... no
+simulations run', and it prints the same for the check run, which only loads data. The log
+reader accepts that line only in those two cases.
+
+## In-situ trip point
+
+trip_point runs the real DAC, the eleven bit switches, the reference path at trim word 16 with
+the 9.8 pF reservoir, the sample switch and the comparator with the logic's inputs as load, at
+reltol 1e-5 and the default chgtol (1e-14). The d lines hold the state of a code (the code with bit 0 raised)
+from tracking. Each trial samples from the tracking operating point, settles 1.6 us and fires
+once. The trip point is the top plate less hold just before the firing, the mean of the last
+trials either side of the bisected input (6 trials a state within 1.2 mV, 0.0375 mV at the input).
+
+Before the repair, at typ (schematic, with the extracted reference buffer), the four states read
+-0.525 mV (code 16), -0.520 mV (511), -0.380 mV (512) and -0.558 mV (1008), so trip_worst_mv
+was -0.558 mV and trip_spread_mv 0.178 mV. hold_match with the real switches in the state of code
+16 gave a top plate of 6.79 pF at 1 MHz, 5.27 pF at 30 MHz and 2.77 pF at 100 MHz against a hold
+of 6.79 pF, and in the state of code 1008 6.99, 4.34 and 4.11 pF.
+
+## Plates on vss float at the comparator's speed
+
+The vss switches are units*1n wide so that the plates fall over about 10 ns at sampling (see Top
+plate below vss after sampling). At the comparator's speed a plate on such a switch is nearly
+floating, so in the state of code 16, where almost every plate sits on vss, the top plate's
+capacitance falls to 5.27 pF at 30 MHz while the hold stays at 6.79 pF. The pair's channel charge
+at firing then lifts the top plate more than the hold.
+
+A second vss switch per bit, units*32n wide (16 um at the MSB, like the vdac switch), now closes
+about 33 ns after the slow one (10.5 to 13 ns with a first 8 um pull-down, 33 to 34.5 ns at every
+corner with 20 um) and opens with it. Its gate is a nor3 of gndg inverted, gndg delayed by a
+0.3/20 um pull-down on a 7 by 7 um MIM capacitor, and d, so that it opens at once when d rises
+(1.0 to 1.3 ns before the vdac switch's gate falls) or when trk rises. The MSB plate from 0.6 V is
+within 60 mV of vss 16 ns (typ) to 27 ns (slow_cold) after its slow switch closes, so the wide
+switch only finishes the fall. With it, the top plate in the state of code 16 stays at 6.79 pF up
+to 30 MHz and 6.75 pF at 100 MHz, and at typ the trip point reads -0.025 mV at code 16,
+-0.164 mV at 511 and -0.165 mV at 512, so the step at the mid-scale carry is gone. Code 1008
+still reads -0.557 mV, which leaves trip_worst_mv at -0.557 mV and trip_spread_mv at 0.532 mV.
+
+With the repair, at slow_cold the four states read 0.000, -0.145, -0.146 and -0.501 mV (worst
+-0.501 mV, spread 0.501 mV), and at fast_hot, run in the states of codes 16 and 1008 alone,
+-0.026 and -0.628 mV. top_plate_low reads -25.4 mV (typ), -15.8 mV (slow_cold) and
+-26.1 mV (fast_hot), the same as the -16 and -26 mV recorded before the change. refbuf_step's error_worst_mv at slow_cold is 0.386 mV with the
+second switch and 0.377 mV without it, so that row has little margin at slow_cold either way.
+
+## Trip-point bench run time
+
+One trial took 2500 time steps at chgtol 1e-16 and 920 at the default, nearly all of them in the
+100 ns after sampling and the 100 ns after the firing, so a longer settling time is cheap. The
+first cut ran at chgtol 1e-15 and seven trials within 2.4 mV. On the shared machine (load near
+8) a state took 5 to 7 minutes, 21 to 28 minutes a corner, against an aim of 4. At typ with the
+second vss switch, the default chgtol of 1e-14 read the states of codes 16 and 1008 as -0.0254
+and -0.5574 mV, against -0.0251 and -0.5572 mV at 1e-15, in 8.7 minutes for the two states on a
+quiet machine. The deck now runs at the default chgtol with six trials within 1.2 mV, which keeps
+the resolution of 0.0375 mV at the input.
+
+## Plates on vdac float on the reservoir (open)
+
+In the state of code 1008 the plates on vdac reach vss only through the 9.8 pF reservoir, because
+the buffer's loop is far slower than the firing. The top plate is then the DAC in series with the
+reservoir, 4.34 pF at 30 MHz. Attempts:
+
+| Attempt | Change | Code 1008 at typ | Rows |
+| --- | --- | --- | --- |
+| 1 | second vss switch | -0.557 mV, spread 0.532 mV | unmet |
+| 2 | second vss switch, reservoir 19.8 pF (115 um square) | -0.349 mV | unmet |
+| 3 | second vss switch, reservoir 39.4 pF (162 um square) | top plate 5.84 pF at 30 MHz (hold_match) | unmet by estimate |
+
+Reaching 0.1 mV of spread this way would take a reservoir of roughly 100 pF or more, with the
+buffer's load and phase margin redone. Cutting the comparator's kickback (a preamplifier, or input
+isolation) mends both sides at once and is the remaining option.
