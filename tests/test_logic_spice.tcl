@@ -20,28 +20,28 @@ proc last_row {path} {
 }
 
 test raw-stop-time {the last accepted point of a stopped segment, 11.8657 us after its start} -body {
-    format %.4e [lindex [last_row [case logic_spice_segment.raw]] 0]
+    format %.4e [lindex [last_row [case logic_spice_segment_raw.txt]] 0]
 } -result 1.1866e-05
 
 test raw-nodes {names and types in file order} -body {
-    set header [segments::raw_header [case logic_spice_segment.raw]]
+    set header [segments::raw_header [case logic_spice_segment_raw.txt]]
     list [dict get $header names] [dict get $header types] [dict get $header points]
 } -result {{time v(clk) v(xdut.x050.n1) v(n.xdut.x050.xn1.nsg13_lv_nmos#gp) i(vsup)} {time voltage voltage voltage current} 3}
 
 test ic-known {every node voltage of the last point, no device-internal node and no current} -body {
-    set path [case logic_spice_segment.raw]
+    set path [case logic_spice_segment_raw.txt]
     set header [segments::raw_header $path]
     segments::ic_lines [dict get $header names] [dict get $header types] [last_row $path]
 } -result {{.ic v(clk)=0.54} {.ic v(xdut.x050.n1)=1.075}}
 
 test columns-chosen {the named columns, time first, in the order asked} -body {
-    set path [case logic_spice_segment.raw]
+    set path [case logic_spice_segment_raw.txt]
     set header [segments::raw_header $path]
     segments::raw_rows $path $header [segments::columns $header {i(vsup) v(clk)}] 1
 } -result {{1.000000000000000e-05 -1.310000000000000e-08 1.080000000000000e+00} {1.186570000000000e-05 -2.450000000000000e-06 5.400000000000000e-01}}
 
 test columns-missing {a column that the raw file lacks fails} -body {
-    segments::columns [segments::raw_header [case logic_spice_segment.raw]] {v(done)}
+    segments::columns [segments::raw_header [case logic_spice_segment_raw.txt]] {v(done)}
 } -returnCodes error -match glob -result {no column v(done)*}
 
 test raw-binary {a binary file reads as its ascii twin} -body {
@@ -55,17 +55,17 @@ test raw-binary {a binary file reads as its ascii twin} -body {
 } -result {binary {{2.5e-6 0.6 -3e-6}}}
 
 test raw-short {fewer points than the header counts fail} -body {
-    set path [case logic_spice_segment_short.raw]
+    set path [case logic_spice_segment_short_raw.txt]
     segments::raw_rows $path [segments::raw_header $path] {0 1}
 } -returnCodes error -match glob -result {*words of data for 4 points*}
 
 test raw-nan {a NaN from the failed attempt fails} -body {
-    set path [case logic_spice_segment_nan.raw]
+    set path [case logic_spice_segment_nan_raw.txt]
     segments::raw_rows $path [segments::raw_header $path] {0 1 2 3}
 } -returnCodes error -match glob -result {*'nan' is not a number}
 
 test raw-cut {a file cut within its header fails} -body {
-    segments::raw_header [case logic_spice_segment_cut.raw]
+    segments::raw_header [case logic_spice_segment_cut_raw.txt]
 } -returnCodes error -match glob -result {*no data section}
 
 test raw-missing {no file fails} -body {
