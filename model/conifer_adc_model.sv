@@ -33,13 +33,6 @@ module conifer_adc_model #(
   real tracking_delay[9];
   real plates_total;
 
-  // in-situ trip points of the comparator at four trial words, optional; without them every
-  // decision takes comparator_offset
-  localparam int TRIP_KNOTS = 4;
-  const int trip_word[TRIP_KNOTS] = '{17, 511, 513, 1009};
-  real trip[TRIP_KNOTS];
-  bit  trip_on = 1'b0;
-
   function automatic string parameter_name(input int index);
     string names[10] = '{"vtap", "buffer_offset", "ctop", "chold", "comparator_offset",
                          "comparator_noise", "reference_noise", "residue", "temperature", "cd"};
@@ -52,8 +45,7 @@ module conifer_adc_model #(
     int     file, index, count;
     string  line, name;
     real    value;
-    bit     seen[33];
-    int     trips;
+    bit     seen[32];
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open parameter file '%s'", path);
@@ -74,15 +66,6 @@ module conifer_adc_model #(
       else if (name == "residue")           begin residue = value;           seen[7] = 1; end
       else if (name == "temperature")       begin temperature = value;       seen[8] = 1; end
       else if (name == "cd")                begin dummy = value;             seen[9] = 1; end
-      else if ($sscanf(name, "trip_%d", index) == 1 && name == $sformatf("trip_%0d", index)) begin
-        int knot;
-        knot = -1;
-        for (int k = 0; k < TRIP_KNOTS; k++)
-          if (trip_word[k] == index) knot = k;
-        if (knot < 0) $fatal(1, "model: no trip point is taken at word %0d in '%s'", index, path);
-        trip[knot] = value;
-        seen[29 + knot] = 1;
-      end
       else if ($sscanf(name, "tracking_delay_%d", index) == 1 && index >= 0 && index <= 8 &&
                name == $sformatf("tracking_delay_%0d", index)) begin
         tracking_delay[index] = value;
@@ -98,12 +81,6 @@ module conifer_adc_model #(
     $fclose(file);
     for (int i = 0; i < 29; i++)
       if (!seen[i]) $fatal(1, "model: parameter %s missing from '%s'", parameter_name(i), path);
-    trips = 0;
-    for (int k = 0; k < TRIP_KNOTS; k++)
-      trips += seen[29 + k];
-    if (trips != 0 && trips != TRIP_KNOTS)
-      $fatal(1, "model: '%s' gives %0d of the %0d trip points", path, trips, TRIP_KNOTS);
-    trip_on = trips == TRIP_KNOTS;
     if (ctop <= 0.0 || chold <= 0.0) $fatal(1, "model: ctop and chold must be positive");
 
     plates_total = dummy;
@@ -222,19 +199,6 @@ module conifer_adc_model #(
 
   always @(posedge smp) previous_trial = 10'd0;
 
-  // trip point of a trial word, straight between the knots and flat beyond the outer ones
-  function automatic real trip_point(input logic [9:0] word);
-    int w;
-    w = int'(word);
-    if (!trip_on) return comparator_offset;
-    if (w <= trip_word[0]) return trip[0];
-    for (int k = 1; k < TRIP_KNOTS; k++)
-      if (w <= trip_word[k])
-        return trip[k - 1] + (trip[k] - trip[k - 1]) * real'(w - trip_word[k - 1]) /
-               real'(trip_word[k] - trip_word[k - 1]);
-    return trip[TRIP_KNOTS - 1];
-  endfunction
-
   always @(posedge cmp_clk) begin
     real        vdac, raised, scale;
     logic [9:0] trial;
@@ -250,7 +214,7 @@ module conifer_adc_model #(
     for (int i = 0; i < 10; i++)
       if (trial[i]) raised += plate[i];
     top_less_hold = (raised * vdac - plates_total * sampled) / ctop + sampling_noise;
-    decision = top_less_hold < trip_point(trial) + gaussian(comparator_noise);
+    decision = top_less_hold < comparator_offset + gaussian(comparator_noise);
 
     #((decision_time - 1e-9) * 1e9);
     if (cmp_clk) begin

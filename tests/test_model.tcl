@@ -44,24 +44,6 @@ set down [dict replace $ideal comparator_offset [expr {-$lsb}]]
 check {[codes $up -levels [centres {300 700}] -noise 0] eq {301 701}} "comparator offset +1 LSB reads one code up"
 check {[codes $down -levels [centres {300 700}] -noise 0] eq {299 699}} "comparator offset -1 LSB reads one code down"
 
-# in-situ trip points take the place of the comparator offset, straight between their words
-proc tripped {values} {
-    set params $::ideal
-    foreach word {17 511 513 1009} value $values {
-        dict set params trip_$word [expr {$value * $::lsb}]
-    }
-    return $params
-}
-check {[codes [tripped {1 1 1 1}] -levels [centres {300 700}] -noise 0] eq {301 701}} "trip points of +1 LSB read one code up"
-check {[codes [tripped {0 0 0 1}] -levels [centres {16 1008}] -noise 0] eq {16 1009}} "a trip of +1 LSB at 1009 moves 1008 and leaves 16"
-check {[codes [tripped {1 0 0 0}] -levels [centres {16 1008}] -noise 0] eq {17 1008}} "a trip of +1 LSB at 17 moves 16 and leaves 1008"
-check {[codes [tripped {0 0 0 -1}] -levels [centres 1008] -noise 0] eq {1007}} "a trip of -1 LSB at 1009 reads 1008 one code down"
-check {[codes [tripped {0 0 0 2}] -levels [centres {760 1008}] -noise 0] eq {761 1010}} "half of a 2 LSB trip midway between 513 and 1009"
-set partial [dict replace $ideal trip_17 $lsb]
-check {[catch {codes $partial -levels [centres 16] -noise 0}]} "one trip point without the others fails"
-set stray [dict replace [tripped {0 0 0 0}] trip_600 0.0]
-check {[catch {codes $stray -levels [centres 16] -noise 0}]} "a trip point at a word the model does not take fails"
-
 # a residue that leaves vdac high after the heavy steps loses the msb near mid-scale
 set late [dict replace $ideal residue 10e-3]
 set early [dict replace $ideal residue -10e-3]

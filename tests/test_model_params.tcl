@@ -52,16 +52,6 @@ test comparator-offset-outside {a trip point outside the bracket leaves no figur
     model_params::read_comparator_offset [case comparator_offset_outside]
 } -returnCodes error -match glob -result {*has no value of offset_mv}
 
-test trip-known {millivolts to volts at the trial words, states kept apart} -body {
-    set params [model_params::read_trip [case trip]]
-    list [near [dict get $params trip_17] -2.505e-5] [near [dict get $params trip_511] -1.6375e-4] \
-        [near [dict get $params trip_513] -1.6505e-4] [near [dict get $params trip_1009] -5.572e-4]
-} -result {1 1 1 1}
-
-test trip-missing {a state whose search left the bracket fails} -body {
-    model_params::read_trip [case trip_missing]
-} -returnCodes error -match glob -result {*has no value of trip1008_mv}
-
 test comparator-noise-known {microvolts to volts, not the figure in LSB} -body {
     near [dict get [model_params::read_comparator_noise [case comparator_noise]] comparator_noise] 1.36901e-4
 } -result 1

@@ -6,8 +6,8 @@
 # kit-cell logic runs alone beside them over the same frame, with a timed stand-in for the
 # comparator, and its supply power is added to the converter's. The other corners print the
 # analog part alone.
-# The model's block runs, with the in-situ trip points, go beside the whole-converter runs, and
-# the model then converts the same frames from reset, for model_difference_lsb.
+# The model's block runs go beside the whole-converter runs, and the model then converts the
+# same frames from reset, for model_difference_lsb.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model.tcl]
@@ -90,14 +90,33 @@ set failures {}
 set finished {}
 set running 0
 
+# A whole-converter run that stops on the time step is run again beside the others with the next
+# of these charge tolerances, which move every time step; the codes and top less hold agree
+# between them (design notes).
+set run_options {{} {chgtol=1e-12 chgtol=5e-13} {chgtol=1e-12 chgtol=1e-13}}
+
+proc run_lines {index attempt} {
+    set levels [lindex $::runs $index]
+    set params [lmap code $levels name {level0 level1 level2} {format "%s=%.9e" $name [expr {($code + 0.5) * $measure::lsb}]}]
+    set lines $::body
+    foreach {from to} [lindex $::run_options $attempt] {
+        if {[lsearch -glob $lines "*$from*"] < 0} {
+            error "adc_levels.sp has no '$from' to change"
+        }
+        set lines [lmap line $lines {string map [list $from $to] $line}]
+    }
+    return [list "adc_levels run $index, levels $levels, option set $attempt" ".include $::header" ".include $::netlist" ".include $::stdcells" {*}$lines ".param [join $params]" ".end"]
+}
+
 # whole converter, logic co-simulated
 set started [clock milliseconds]
 set body [deck_body adc_levels.sp]
-set index -1
-foreach levels $runs {
-    incr index
-    set params [lmap code $levels name {level0 level1 level2} {format "%s=%.9e" $name [expr {($code + 0.5) * $measure::lsb}]}]
-    launch [file join $folder run$index] [list "adc_levels run $index, levels $levels" ".include $header" ".include $netlist" ".include $stdcells" {*}$body ".param [join $params]" ".end"]
+set run_place {}
+set run_attempt {}
+foreach index {0 1 2 3} {
+    dict set run_place $index [file join $folder run$index]
+    dict set run_attempt $index 0
+    launch [dict get $run_place $index] [run_lines $index 0]
 }
 
 # the model's block runs at this corner, beside the whole-converter runs
@@ -105,7 +124,7 @@ set blocks [file join $folder blocks]
 file mkdir $blocks
 set file [open [file join $blocks blocks.tcl] w]
 puts $file [list source [file join $root tools model_params.tcl]]
-puts $file [list model_params::corner $blocks 1]
+puts $file [list model_params::corner $blocks]
 close $file
 launch $blocks {} {tclsh blocks.tcl}
 
@@ -148,11 +167,28 @@ proc edge_sources {place} {
 # kit-cell logic alone on run 0's edges, started as soon as run 0 ends
 set logic [expr {$corner eq "typ"}]
 set logic_stop 32.5e-6
-set run0 [file join $folder run0]
 set logic_place [file join $folder logic]
 set logic_started 0
+set handled {}
 while {$running > 0} {
     vwait ::running
+    foreach index {0 1 2 3} {
+        set place [dict get $run_place $index]
+        if {$place ni $finished || $place in $handled} continue
+        lappend handled $place
+        set log [file join $place run.log]
+        set stopped [expr {[file readable $log] && [regexp -nocase {timestep too small} [measure::read_file $log]]}]
+        set attempt [dict get $run_attempt $index]
+        if {$stopped && $attempt + 1 < [llength $run_options]} {
+            forgive $place
+            puts "run $index stopped on the time step with option set $attempt, see [file tail $place]/run.log"
+            incr attempt
+            dict set run_attempt $index $attempt
+            dict set run_place $index [file join $folder run${index}_options$attempt]
+            launch [dict get $run_place $index] [run_lines $index $attempt]
+        }
+    }
+    set run0 [dict get $run_place 0]
     if {$logic && !$logic_started && $run0 in $finished && [measure::log_failure $run0] eq ""} {
         set logic_sources [edge_sources $run0]
         launch $logic_place [list {*}[logic_lines {}] {*}$logic_sources .end]
@@ -164,7 +200,8 @@ if {$logic_started} {
     forgive $logic_place
 }
 foreach index {0 1 2 3} {
-    check_log [file join $folder run$index]
+    check_log [dict get $run_place $index]
+    puts "run${index}_option_set = [dict get $run_attempt $index]"
 }
 give_up
 
@@ -201,7 +238,7 @@ set cpu 0.0
 set top_low {}
 set top_high {}
 foreach index {0 1 2 3} {
-    set place [file join $folder run$index]
+    set place [dict get $run_place $index]
     set log [file join $place run.log]
     set table [measure::read_table [file join $place adc_levels.txt]]
     set found [measure::conversions $table $vdd]

@@ -44,23 +44,15 @@ proc model_params::read_weights {log} {
     return $result
 }
 
+# at 1 MHz with the bit switches in the state of code 16, where hold_ratio is taken
 proc model_params::read_hold {log} {
-    return [dict create ctop [figure $log top_pf 1e-12] chold [figure $log hold_pf 1e-12]]
+    return [dict create ctop [figure $log top_pf_code16_1meg 1e-12] chold [figure $log hold_pf_code16_1meg 1e-12]]
 }
 
 # the deck's offset is the top-plate voltage above hold at which q falls, so q = 1 below it,
 # which is the model's sign
 proc model_params::read_comparator_offset {log} {
     return [dict create comparator_offset [figure $log offset_mv 1e-3]]
-}
-
-# in-situ trip points of the states of codes 16, 511, 512 and 1008, at their trial words
-proc model_params::read_trip {log} {
-    set result [dict create]
-    foreach code {16 511 512 1008} word {17 511 513 1009} {
-        dict set result trip_$word [figure $log trip${code}_mv 1e-3]
-    }
-    return $result
 }
 
 proc model_params::read_comparator_noise {log} {
@@ -153,9 +145,6 @@ proc model_params::decks {names} {
             }
             comparator_offset {
                 set lines [deck $title [deck_lines comparator_offset.sp] 1]
-            }
-            trip {
-                set lines [deck $title [deck_lines trip_point.sp] 1]
             }
             comparator_noise {
                 set lines [deck $title [list {*}[circuit_lines comparator_noise.sp] {*}[control_lines model_comparator_noise.sp]] 1]
@@ -275,16 +264,10 @@ proc model_params::run_log {folder name} {
     return [file join $folder $name run.log]
 }
 
-# the model's parameters at the corner the SIGNOFF variables describe; the longest runs start
-# first. With trip set, the in-situ trip points of trip_point join them, and the model's decisions
-# take those in place of the offset of the comparator alone.
-proc model_params::corner {folder {trip 0}} {
+# the model's parameters at the corner the SIGNOFF variables describe; the longest runs start first
+proc model_params::corner {folder} {
     file mkdir $folder
-    set names {settled settling comparator_noise comparator_offset reference_noise tracking reference hold weights}
-    if {$trip} {
-        set names [linsert $names 0 trip]
-    }
-    run_decks $folder [decks $names]
+    run_decks $folder [decks {settled settling comparator_noise comparator_offset reference_noise tracking reference hold weights}]
 
     set taps [read_reference [run_log $folder reference]]
     set params [dict create vtap [dict get $taps vtap] buffer_offset [dict get $taps buffer_offset]]
@@ -296,9 +279,6 @@ proc model_params::corner {folder {trip 0}} {
         [read_reference_noise [run_log $folder reference_noise]] \
         [read_residue [run_log $folder settling] [run_log $folder settled]] \
         [read_tracking [run_log $folder tracking]]]
-    if {$trip} {
-        set params [dict merge $params [read_trip [run_log $folder trip]]]
-    }
     dict set params temperature [temperature]
     write_file [file join $folder model_params.txt] $params
     return $params

@@ -14,7 +14,10 @@ for High-Speed applications, section II, equations 13 to 15).
 The DAC samples the input on its bottom plates through CMOS transmission gates while its top
 plate is held at vmid (0.4 V, a separate decoupled rppd string). A PMOS-input StrongARM
 comparator decides each bit between the top plate and a hold capacitor of equal size that was
-sampled from vmid by a matched switch on the same edge. The SAR logic is SystemVerilog,
+sampled from vmid by a matched switch on the same edge. Each bottom plate reaches vss through a
+narrow switch, which lets the plates fall over about 10 ns at sampling so that the top plate
+stays above vss, and through a wide one that closes about 33 ns later, so that a plate on vss
+is a low impedance while the comparator fires. The SAR logic is SystemVerilog,
 synthesised to sg13g2_stdcell. The whole-converter runs co-simulate its RTL in Icarus through
 ngspice's d_cosim, with kit cells at its boundary, because ngspice stops on the time step with
 the kit-cell logic in the whole converter. The kit-cell netlist is simulated alone, over one
@@ -151,12 +154,13 @@ is an estimate from .noise.
 
 Every parameter comes from block runs that the same command makes at the same corner
 (tools/model_params.tcl), with the extracted buffer and the other blocks as schematics:
-dac_weights for the plates, hold_match for ctop and chold, the circuit of refbuf_offset for the
-32 taps and the buffer offset, comparator_offset at vmid 0.4 V, the vmid 0.4 V pass of
-comparator_noise, refbuf_noise, the circuit of refbuf_step for the residue, and tracking for the
-delay at nine input levels. model_sine and adc_levels run them at the nominal trim word 16;
-trim runs its own set at each mismatch sample. The block runs of a corner take about
-2.5 minutes on three threads.
+dac_weights for the plates, hold_match for ctop and chold (1 MHz, bit switches in the state of
+code 16), the circuit of refbuf_offset for the 32 taps and the buffer offset, comparator_offset
+at vmid 0.4 V, the vmid 0.4 V pass of comparator_noise, refbuf_noise, the circuit of refbuf_step
+for the residue, and tracking for the delay at nine input levels. model_sine and adc_levels run
+them at the nominal trim word 16; trim runs its own set at each mismatch sample. The model does
+not take the in-situ trip points of trip_point (design notes, section "Model with the in-situ
+trip points").
 
 | Parameter | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |

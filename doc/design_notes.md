@@ -827,8 +827,8 @@ One trial took 2500 time steps at chgtol 1e-16 and 920 at the default, nearly al
 first cut ran at chgtol 1e-15 and seven trials within 2.4 mV. On the shared machine (load near
 8) a state took 5 to 7 minutes, 21 to 28 minutes a corner, against an aim of 4. At typ with the
 second vss switch, the default chgtol of 1e-14 read the states of codes 16 and 1008 as -0.0254
-and -0.5574 mV, against -0.0251 and -0.5572 mV at 1e-15, in 8.7 minutes for the two states on a
-quiet machine. The deck now runs at the default chgtol with six trials within 1.2 mV, which keeps
+and -0.5574 mV in 8.7 minutes, and chgtol 1e-15 read -0.0256 and -0.5565 mV in 13.3 minutes, both
+on a lightly loaded machine. The deck now runs at the default chgtol with six trials within 1.2 mV, which keeps
 the resolution of 0.0375 mV at the input.
 
 ## Plates on vdac float on the reservoir (open)
@@ -846,3 +846,28 @@ reservoir, 4.34 pF at 30 MHz. Attempts:
 Reaching 0.1 mV of spread this way would take a reservoir of roughly 100 pF or more, with the
 buffer's load and phase margin redone. Cutting the comparator's kickback (a preamplifier, or input
 isolation) mends both sides at once and is the remaining option.
+
+## Whole-converter run stopped on the time step
+
+The first run of adc_levels at typ with the second vss switch and the looser chgtol stopped
+with 'timestep too small' in run 3 (levels 725, 441 and 583) at 18.34 us, in the MSB trial of
+its first frame. The other three runs reached their end. adc_levels now runs a stopped
+whole-converter run again, beside the others, with chgtol 5e-13 and then 1e-13, which move every
+time step while leaving the codes and top less hold as the tolerance comparison above found
+them, and prints which set each run took.
+
+## Model with the in-situ trip points
+
+The model was given the four in-situ trip points of trip_point at typ (-0.025, -0.165, -0.166 and
+-0.557 mV at the trial words 17, 511, 513 and 1009, taken straight between them), from block runs
+inside adc_levels. A trip point below zero asks for a higher input to keep a bit, so the model's
+codes fell, at 866.5 LSB to 865, while the transistors read 867, and model_difference_lsb became 2
+against the 1 LSB of model_agreement. Without them the model reads the centres (866 there) and
+the difference stays 1. trip_point fires once after each sample and finds the converter reading
+low near full scale, while the whole converter reads about 0.9 LSB high at every level, because
+top less hold loses about 0.1 mV at each of its ten firings (section "Whole-converter run time
+and tolerance"). A comparator alone firing ten times on inputs held through 100 Ohm lost 0.008 mV
+a firing (typ, schematic), a tenth of that, with both nodes rising and the hold node more. The
+trip points were taken back out of the model, and the code that read them was removed with them,
+because the in-situ bench does not yet carry the mechanism that sets the converter's offset. A
+bench that fires a whole conversion in each state would.
