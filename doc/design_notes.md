@@ -852,9 +852,16 @@ isolation) mends both sides at once and is the remaining option.
 The first run of adc_levels at typ with the second vss switch and the looser chgtol stopped
 with 'timestep too small' in run 3 (levels 725, 441 and 583) at 18.34 us, in the MSB trial of
 its first frame. The other three runs reached their end. adc_levels now runs a stopped
-whole-converter run again, beside the others, with chgtol 5e-13 and then 1e-13, which move every
-time step while leaving the codes and top less hold as the tolerance comparison above found
-them, and prints which set each run took.
+whole-converter run again, beside the others, with chgtol 5e-13, which moves every time step,
+and prints which set each run took.
+
+In the CI run that followed, the operating point of runs 0 and 3 at fast_hot (levels 16 and 725
+first) failed at reltol 1e-5 through gmin and source stepping, with chgtol 1e-12, 5e-13 and 1e-13
+alike, so adc_levels gave no figure at fast_hot. The same deck at reltol 1e-4 found its operating
+point by dynamic gmin stepping, with chgtol 1e-12 and with the default. A run whose operating
+point fails now goes straight to reltol 1e-4 with the default chgtol, the deck's options before,
+which lies within 0.048 mV of the tightest run in top less hold before every firing; a run that
+stops later on the time step takes chgtol 5e-13 first.
 
 ## Model with the in-situ trip points
 
