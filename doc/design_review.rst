@@ -288,7 +288,8 @@ single-device runs.
      - offset and model agreement unresolved
      - Run 0 was rerun at reltol 1e-5 with chgtol 1e-13 and 1e-16: no code moved, and top
        less hold before every firing stayed within 0.05 mV. adc_levels now runs at reltol
-       1e-5 and chgtol 1e-12, within 0.075 mV of the tightest run at half the time points.
+       1e-5 and chgtol 1e-12, within 0.075 mV of the tightest run at half the time points,
+       and at reltol 1e-4 where the operating point fails at reltol 1e-5.
      - the reruns, recorded in the design notes
      - yes
    * - R22
