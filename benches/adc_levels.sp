@@ -45,10 +45,9 @@ ccode0 code0 0 5f
 cdone done 0 5f
 
 * a 1e12 ohm shunt on every node gives the floating top plate and hold node a dc path
-* the time step is set by the truncation error of the devices' small charges, so chgtol 1e-12
-* halves the time points; top less hold at every firing stays within 0.075 mV of a run at
-* chgtol 1e-16 and the codes are the same (design notes)
-.option method=gear reltol=1e-5 chgtol=1e-12 rshunt=1e12
+* reltol 1e-5 reads the same codes and top less hold within 0.05 mV, but its operating point
+* fails at fast_hot (design notes)
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -249,9 +249,11 @@ single-device runs.
        state of code 16 while the hold stayed at 6.79 pF, so the pair's channel charge at
        firing lifted the top plate more than the hold, by an amount that moved with the code.
      - +0.4 LSB offset, model_agreement at its limit
-     - A second vss switch per bit, as wide as the vdac switch, closes about 33 ns after the
-       slow one. The plates on vdac still float on the reservoir at the comparator's speed,
-       which leaves the state of code 1008 open.
+     - A second vss switch per bit, as wide as the vdac switch and closing about 33 ns after
+       the slow one, held the top plate at 6.79 pF to 30 MHz and brought codes 16, 511 and 512
+       within 0.17 mV, but the whole converter then failed to run through at fast_hot, so it
+       was taken back out. The plates on vdac float on the reservoir at the comparator's speed,
+       which leaves the state of code 1008 open either way.
      - trip_point bisects the input in the states of codes 16, 511, 512 and 1008 at reltol
        1e-5 at every corner, own rows trip_point_worst and trip_point_spread; hold_match
        prints the top plate and hold at 1, 30 and 100 MHz with the real switches in a code
@@ -287,9 +289,8 @@ single-device runs.
        to 0.3 mV, and its offset term had no source large enough.
      - offset and model agreement unresolved
      - Run 0 was rerun at reltol 1e-5 with chgtol 1e-13 and 1e-16: no code moved, and top
-       less hold before every firing stayed within 0.05 mV. adc_levels now runs at reltol
-       1e-5 and chgtol 1e-12, within 0.075 mV of the tightest run at half the time points,
-       and at reltol 1e-4 where the operating point fails at reltol 1e-5.
+       less hold before every firing stayed within 0.05 mV, so adc_levels stays at reltol 1e-4,
+       whose operating point converges at fast_hot where reltol 1e-5 fails.
      - the reruns, recorded in the design notes
      - yes
    * - R22
@@ -320,9 +321,9 @@ single-device runs.
      - CI took 42 min 27 s on 8 cores, adc_levels alone about 375 CPU-minutes, and the plan's
        table still said 9.5 minutes a whole-converter run.
      - CI budget
-     - The time step of a whole-converter run is set by chgtol, not trtol; chgtol 1e-12 at
-       reltol 1e-5 halves its time points. The kit-cell logic runs once, on run 0's edges,
-       beside the other runs.
+     - The time step of a whole-converter run is set by chgtol, not trtol; chgtol 1e-12 halves
+       its time points but failed at fast_hot, so it is not taken. The kit-cell logic runs
+       once, on run 0's edges, beside the other runs.
      - the timed CI run, its figures in the README
      - yes
    * - R26

@@ -11,12 +11,6 @@
 * vss switch: 0.5 um at the msb, so that the plates fall over about 10 ns at slow_cold, slow
 * enough for the msb vdac switch to hold its plate on the reservoir at sampling
 .param wgnd={max(0.15u, units*1n)}
-* second vss switch, 16 um at the msb like the vdac switch, so that a plate on vss stays a low
-* impedance at the comparator's speed; it closes about 33 ns after the slow one, once the plate has
-* fallen, and opens with it
-.param wlow={max(0.15u, units*32n)}
-.param wlgn={max(0.3u, units*4n)}
-.param wlgp={max(0.6u, units*4n)}
 * gate drivers of the vin gate, 20 um at the msb
 .param wdrv={max(0.3u, units*40n)}
 * vdac switch gate nand, 2 um at the msb, and the enable nor that feeds it
@@ -31,9 +25,6 @@
 .param ntg={max(1, ceil(wtg/5u))}
 .param atg={wtg/ntg*(0.34u+(ntg-1)/2*0.38u)}
 .param ptg={2*(wtg/ntg*((ntg-1)/2+1)+0.34u+(ntg-1)/2*0.38u)}
-.param nlow={max(1, ceil(wlow/5u))}
-.param alow={wlow/nlow*(0.34u+(nlow-1)/2*0.38u)}
-.param plow={2*(wlow/nlow*((nlow-1)/2+1)+0.34u+(nlow-1)/2*0.38u)}
 .param nref={max(1, ceil(wref/5u))}
 .param aref={wref/nref*(0.34u+(nref-1)/2*0.38u)}
 .param pref={2*(wref/nref*((nref-1)/2+1)+0.34u+(nref-1)/2*0.38u)}
@@ -107,33 +98,16 @@ xgg1p gg1 ground_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.
 xgg2p gg2 d gg1 vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
 xgg3p gndg d_late gg2 vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
 
-* second vss switch enable, gndg delayed by a long pull-down on about 75 fF
-xgdn gndg_slow_n gndg vss vss sg13_lv_nmos w=0.3u l=20u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xgdp gndg_slow_n gndg vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xgdc gndg_slow_n vss cap_cmim w=7u l=7u
-xgin gndg_n gndg vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xgip gndg_n gndg vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-
-* second vss switch gate, nor3 of gndg_n, gndg_slow_n and d, so that it opens at once on d or trk
-xlg1n lowg gndg_n vss vss sg13_lv_nmos w={wlgn} l=0.13u ad={wlgn*0.29u} as={wlgn*0.29u} pd={2*(wlgn+0.29u)} ps={2*(wlgn+0.29u)}
-xlg2n lowg gndg_slow_n vss vss sg13_lv_nmos w={wlgn} l=0.13u ad={wlgn*0.29u} as={wlgn*0.29u} pd={2*(wlgn+0.29u)} ps={2*(wlgn+0.29u)}
-xlg3n lowg d vss vss sg13_lv_nmos w={wlgn} l=0.13u ad={wlgn*0.29u} as={wlgn*0.29u} pd={2*(wlgn+0.29u)} ps={2*(wlgn+0.29u)}
-xlg1p lg1 gndg_n vdd vdd sg13_lv_pmos w={wlgp} l=0.13u ad={wlgp*0.29u} as={wlgp*0.29u} pd={2*(wlgp+0.29u)} ps={2*(wlgp+0.29u)}
-xlg2p lg2 gndg_slow_n lg1 vdd sg13_lv_pmos w={wlgp} l=0.13u ad={wlgp*0.29u} as={wlgp*0.29u} pd={2*(wlgp+0.29u)} ps={2*(wlgp+0.29u)}
-xlg3p lowg d lg2 vdd sg13_lv_pmos w={wlgp} l=0.13u ad={wlgp*0.29u} as={wlgp*0.29u} pd={2*(wlgp+0.29u)} ps={2*(wlgp+0.29u)}
-
 * switches
 xinn bot tgn vin vss sg13_lv_nmos w={wtg} l=0.13u ng={ntg} ad={atg} as={atg} pd={ptg} ps={ptg}
 xinp bot tgp vin vdd sg13_lv_pmos w={wtg} l=0.13u ng={ntg} ad={atg} as={atg} pd={ptg} ps={ptg}
 xref bot refg vdac vdd sg13_lv_pmos w={wref} l=0.13u ng={nref} ad={aref} as={aref} pd={pref} ps={pref}
 xgnd bot gndg vss vss sg13_lv_nmos w={wgnd} l=0.13u ad={wgnd*0.29u} as={wgnd*0.29u} pd={2*(wgnd+0.29u)} ps={2*(wgnd+0.29u)}
-xlow bot lowg vss vss sg13_lv_nmos w={wlow} l=0.13u ng={nlow} ad={alow} as={alow} pd={plow} ps={plow}
 
 * local wiring, estimate
 cw1 tgp vss {1f + units*0.02f}
 cw2 tgn vss {1f + units*0.02f}
 cw3 refg vss {1f + units*0.01f}
 cw4 gndg vss 1f
-cw6 lowg vss {1f + units*0.01f}
 cw5 tgb vss {1f + units*0.01f}
 .ends bit_switch

@@ -91,11 +91,12 @@ set finished {}
 set running 0
 
 # A whole-converter run that stops on the time step is run again beside the others with the next
-# of these option sets: chgtol 5e-13, which moves every time step, then reltol 1e-4 with the
-# default chgtol, the deck's options before, whose operating point converges where reltol 1e-5
-# fails at fast_hot. A failed operating point goes straight to the last set. Top less hold
-# before every firing agrees within 0.08 mV between them (design notes).
-set run_options {{} {chgtol=1e-12 chgtol=5e-13} {{reltol=1e-5 chgtol=1e-12} reltol=1e-4}}
+# of these option sets, each of which moves every time step.
+set run_options {
+    {}
+    {{tran 100n 74u} {tran 100n 74u 0 50n}}
+    {{reltol=1e-4 rshunt} {reltol=1e-4 chgtol=2e-14 rshunt}}
+}
 
 proc run_lines {index attempt} {
     set levels [lindex $::runs $index]
@@ -179,16 +180,12 @@ while {$running > 0} {
         if {$place ni $finished || $place in $handled} continue
         lappend handled $place
         set log [file join $place run.log]
-        set text [expr {[file readable $log] ? [measure::read_file $log] : ""}]
-        set stopped [regexp -nocase {timestep too small} $text]
+        set stopped [expr {[file readable $log] && [regexp -nocase {timestep too small} [measure::read_file $log]]}]
         set attempt [dict get $run_attempt $index]
         if {$stopped && $attempt + 1 < [llength $run_options]} {
             forgive $place
             puts "run $index stopped on the time step with option set $attempt, see [file tail $place]/run.log"
             incr attempt
-            if {[regexp -nocase {transient op failed} $text]} {
-                set attempt [expr {[llength $run_options] - 1}]
-            }
             dict set run_attempt $index $attempt
             dict set run_place $index [file join $folder run${index}_options$attempt]
             launch [dict get $run_place $index] [run_lines $index $attempt]

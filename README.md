@@ -14,10 +14,7 @@ for High-Speed applications, section II, equations 13 to 15).
 The DAC samples the input on its bottom plates through CMOS transmission gates while its top
 plate is held at vmid (0.4 V, a separate decoupled rppd string). A PMOS-input StrongARM
 comparator decides each bit between the top plate and a hold capacitor of equal size that was
-sampled from vmid by a matched switch on the same edge. Each bottom plate reaches vss through a
-narrow switch, which lets the plates fall over about 10 ns at sampling so that the top plate
-stays above vss, and through a wide one that closes about 33 ns later, so that a plate on vss
-is a low impedance while the comparator fires. The SAR logic is SystemVerilog,
+sampled from vmid by a matched switch on the same edge. The SAR logic is SystemVerilog,
 synthesised to sg13g2_stdcell. The whole-converter runs co-simulate its RTL in Icarus through
 ngspice's d_cosim, with kit cells at its boundary, because ngspice stops on the time step with
 the kit-cell logic in the whole converter. The kit-cell netlist is simulated alone, over one
@@ -53,10 +50,18 @@ block runs at the same corner. The macro's reference manual is doc/datasheet.md.
 
 ## Results
 
-Figures from the CI run of commit 8828993 on 2026-12-26 (`.ci/run` on a fresh clone with an
-empty HOME, which ran `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with
-`-j 8`; verdicts SIGNOFF OPEN and SIGNOFF PASS, exit 0, 42 min 27 s in all). The earlier CI runs of
-dcc7db6, 3a85ffa, 70b3a7a and f789b9d in the same session gave the same figures. The source column
+Figures of the rows that stood before this revision come from the CI run of commit 8828993 on
+2026-12-26 (`.ci/run` on a fresh clone with an empty HOME, `signoff run` on
+signoff/conifer_adc.toml and signoff/refbuf.toml with `-j 8`; SIGNOFF OPEN and SIGNOFF PASS, exit
+0, 42 min 27 s). The rows added in this revision (trip_point, supply_ripple, the drift of
+top_plate, logic_spice in segments) and hold_match, which now runs with the real bit switches,
+come from the CI run of commit 798d3ed on 2026-12-26 (exit 1, 68 min 17 s). That run carried a
+second vss switch in every bit switch, which was then taken back out because adc_levels failed
+to run through at fast_hot with it (design notes, section "Whole-converter run stopped on the
+time step"); its figures of the other rows are not used here. The landed design is the design of
+8828993 with these benches added, and no CI run of it finished in this session, so the figures
+of trip_point and hold_match without the second vss switch are those of a schematic run at typ
+where stated. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
@@ -97,12 +102,16 @@ own are the project's, beside the specification's. Mismatch rows take fixed seed
 | comparator_offset (own) | comparator_noise.offset_mv | <= 0.39 mV | schematic | 0.0502 | 0.0168 | 0.05 | met |
 | comparator_offset_sigma (own) | comparator_offset.offset_mv | <= 2.0 mV | schematic | sigma 1.94 (mean 0.146, 20 samples) |  |  | met |
 | comparator_decision (own) | comparator_noise.decision_ns | <= 100 ns | schematic | 15.4 | 34.4 | 10.0 | met |
-| hold_match (own) | hold_match.hold_ratio | 0.9 to 1.1 | schematic | 1.000 | 1.008 | 0.990 | met |
+| hold_match (own) | hold_match.hold_ratio | 0.9 to 1.1 | schematic | 1.000 | 1.008 | 0.990 | met (798d3ed, real bit switches in the state of code 16) |
 | tracking_delay_spread (own) | tracking.delay_spread_ns | <= 10 ns | schematic | 0.341 | 3.72 | 0.144 | met |
 | q_rdy_delay (own) | comparator_noise.q_rdy_min_ns | >= 1 ns | schematic | 2.12 | 2.48 | 1.91 | met |
-| logic_spice_failures (own) | logic_spice.failures | <= 0 checks | schematic | 0 | stops | stops | open: stops on the time step |
+| logic_spice_failures (own) | logic_spice.failures | <= 0 checks | schematic | 0 | 0 | 0 | met (798d3ed, in segments: one at typ, two at the other corners) |
 | top_plate_low (own) | top_plate.top_min_mv | >= -50 mV | extracted refbuf | -25.5 | -16.0 | -26.3 | met |
 | top_plate_high (own) | top_plate.top_over_vdd_mv | <= 50 mV | extracted refbuf | -326.5 | -216.5 | -407.8 | met |
+| trip_point_worst (own) | trip_point.trip_worst_mv | -0.2 to 0.2 mV | extracted refbuf | -0.558 (first cut of the deck at typ, before the second vss switch); -0.557 in 798d3ed | -0.501 (798d3ed) | -0.628 (798d3ed) | unmet, open (pending) |
+| trip_point_spread (own) | trip_point.trip_spread_mv | <= 0.1 mV | extracted refbuf | 0.178 (first cut of the deck at typ, before the second vss switch); 0.532 in 798d3ed | 0.500 (798d3ed) | 0.602 (798d3ed) | unmet, open (pending) |
+| top_plate_drift (own) | top_plate.top_drift_mv | <= 0.078 mV | extracted refbuf | 0.0081 | 0.0001 | 0.556 | unmet at fast_hot, open (pending), 798d3ed |
+| supply_rejection (own) | supply_ripple.psrr_vdac_min_db | >= 20 dB | extracted refbuf | 2.69 | 3.66 | 2.13 | unmet, open (pending), 798d3ed |
 | buffer_phase_margin (refbuf.toml) | refbuf_core_loop.phase_margin_deg | >= 55 deg | extracted refbuf | 71.3 | 75.8 | 67.5 | met |
 
 The code read at each level of the whole-converter run (adc_levels, same CI run). The error of
@@ -130,10 +139,11 @@ The redrawn buffer moved its own systematic offset from +0.19 to -0.20 mV at typ
 which lowers vdac and adds about 0.25 LSB to it. The top plate stayed between 4.5 mV and
 vdd - 277 mV over every conversion of adc_levels. Power at typ is 10.61 uW from the supply and
 reference pins in the whole-converter run (the bias current included) and 0.92 uW for the
-kit-cell logic alone on the same frames. The logic alone runs at typ only, where power is judged;
-one of its four runs stopped on the time step with the deck's options and reached its end with
-the second of adc_levels' option sets (design notes, section "Kit-cell logic alone stopped at
-typ"). The analog part was 10.41 uW at slow_cold and 12.64 uW at fast_hot.
+kit-cell logic alone on the same frames. In that run the logic alone ran after each of the four
+whole-converter runs and checked no output. adc_levels now runs it once, at typ where power is
+judged, on the comparator edges of run 0 as soon as run 0 ends, and fails unless its code and
+done match run 0's first conversion; in the run of 798d3ed it converted that frame to 17 as run 0
+did and drew 0.921 uW. The analog part was 10.41 uW at slow_cold and 12.64 uW at fast_hot.
 
 ## Model
 
@@ -304,6 +314,13 @@ analysis time of the whole-converter and kit-cell logic runs that reached their 
 model's block runs), against a budget of 15 minutes a corner; at typ 8.6 min of its wall time
 went to the kit-cell logic, one run of which ran twice. model_sine spent 2.6 to 3.1 min of its
 wall time in its block runs and under 20 s in the model.
+In the CI run of 798d3ed (68 min 17 s, with the second vss switch and adc_levels at reltol 1e-5
+and chgtol 1e-12) the spec check took 58 min and the faults 230 s. adc_levels took 36, 28 and
+28 min at typ, slow_cold and fast_hot (118 and 112 CPU-minutes at typ and slow_cold), trip_point
+17, 19 and 16 min, started only after 37 minutes of the run, top_plate 8 min, logic_spice 6 to
+7 min, supply_ripple 70 to 95 s, and trim 6498 CPU-seconds over its 30 samples. The landed deck
+runs adc_levels at reltol 1e-4 again, as in 8828993. The 30-minute aim is missed and is listed
+in signoff/pending.
 Single-thread times of the benches on an idle machine were not recorded; the design notes give
 the times that were measured on one thread while the benches were designed.
 

@@ -622,8 +622,9 @@ chgtol 1e-16:
 No code moves between the tolerances, and the supply currents agree within 0.01%. The offset of
 the converter is therefore not numerical: before the LSB firing of level 16 top less hold reads
 -0.74 mV where the DAC and the sampled input give +0.29 mV, and the same shift of about -0.9 mV
-stands before the later firings of every frame and at level 1008. adc_levels now runs at reltol
-1e-5 and chgtol 1e-12, which halves its time points against the deck as it was.
+stands before the later firings of every frame and at level 1008. chgtol 1e-12 at reltol 1e-5
+halves the time points against the deck as it was, but adc_levels stays at reltol 1e-4 (section
+"Whole-converter run stopped on the time step").
 
 The shift is not there at sampling. Against the DAC and the sampled input, top less hold reads
 -0.20 mV before the MSB firing of level 16 and falls by about 0.1 mV at each firing after it, to
@@ -795,7 +796,7 @@ was -0.558 mV and trip_spread_mv 0.178 mV. hold_match with the real switches in 
 16 gave a top plate of 6.79 pF at 1 MHz, 5.27 pF at 30 MHz and 2.77 pF at 100 MHz against a hold
 of 6.79 pF, and in the state of code 1008 6.99, 4.34 and 4.11 pF.
 
-## Plates on vss float at the comparator's speed
+## Plates on vss float at the comparator's speed (taken back out)
 
 The vss switches are units*1n wide so that the plates fall over about 10 ns at sampling (see Top
 plate below vss after sampling). At the comparator's speed a plate on such a switch is nearly
@@ -849,19 +850,24 @@ isolation) mends both sides at once and is the remaining option.
 
 ## Whole-converter run stopped on the time step
 
-The first run of adc_levels at typ with the second vss switch and the looser chgtol stopped
-with 'timestep too small' in run 3 (levels 725, 441 and 583) at 18.34 us, in the MSB trial of
-its first frame. The other three runs reached their end. adc_levels now runs a stopped
-whole-converter run again, beside the others, with chgtol 5e-13, which moves every time step,
-and prints which set each run took.
+With the second vss switch and reltol 1e-5 with chgtol 1e-12, adc_levels failed in three ways.
+At typ run 3 (levels 725, 441 and 583) stopped with 'timestep too small' at 18.34 us and ran
+through at chgtol 5e-13. At fast_hot the operating point of runs 0 and 3 (levels 16 and 725
+first) failed through gmin and source stepping at reltol 1e-5 with chgtol 1e-12, 5e-13 and 1e-13
+alike. At reltol 1e-4 it converged, but with the default chgtol run 0 stopped on the time step at
+30.0 us, and with chgtol 1e-12 the co-simulated logic reported time reversal in Icarus in runs 0
+and 3. And at slow_cold level 583 read 585 (1.93 LSB), where top less hold before the last
+firing was -0.061 mV, against -0.071 mV at typ where it read 584, so model_difference_lsb was 2
+there (the converter's own offset of about 1.3 LSB at that level, section "Whole-converter run
+time and tolerance", leaves the LSB decision at the comparator's threshold).
 
-In the CI run that followed, the operating point of runs 0 and 3 at fast_hot (levels 16 and 725
-first) failed at reltol 1e-5 through gmin and source stepping, with chgtol 1e-12, 5e-13 and 1e-13
-alike, so adc_levels gave no figure at fast_hot. The same deck at reltol 1e-4 found its operating
-point by dynamic gmin stepping, with chgtol 1e-12 and with the default. A run whose operating
-point fails now goes straight to reltol 1e-4 with the default chgtol, the deck's options before,
-which lies within 0.048 mV of the tightest run in top less hold before every firing; a run that
-stops later on the time step takes chgtol 5e-13 first.
+The second vss switch was therefore taken back out of bit_switch, and adc_levels runs its deck
+as it was (reltol 1e-4, default chgtol), which ran through at every corner in every CI run
+before. A whole-converter run that stops on the time step is run again beside the others with a
+50 ns largest step and then with chgtol 2e-14, and adc_levels prints which set each run took.
+The second vss switch stays the mend that trip_point and hold_match found for the plates on vss
+(section "Plates on vss float at the comparator's speed"), to come back once the whole converter
+runs through with it at every corner.
 
 ## Model with the in-situ trip points
 
