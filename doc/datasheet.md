@@ -77,7 +77,9 @@ column says what each figure comes from: the whole converter or a block on trans
 buffer's extracted core and the other blocks as schematics (extracted), a block schematic alone
 (schematic), or the real-number model with its parameters from such block runs at the same
 corner (model). Noise figures are estimates from .noise. CI 8828993 is the CI run of commit
-8828993 on 2026-12-26; sweeps is `make model-sweeps` on the sources of dcc7db6. Each row names
+8828993 on 2026-12-26, and CI 798d3ed that of 798d3ed on the same day, which carried a second vss
+switch in every bit switch that the landed design does not have (the README says which rows it
+touches); sweeps is `make model-sweeps` on the sources of dcc7db6. Each row names
 the row of the project's limits that judges it.
 
 | Parameter | Row | Limit | Source | typ | Worst corner | Run |
@@ -105,6 +107,10 @@ the row of the project's limits that judges it.
 | Buffer start-up from 0 V | refbuf_startup | <= 20 us | extracted | 14.9 us | 18.3 us, slow_cold | CI 8828993, refbuf_startup |
 | Buffer offset, one sigma, 20 seeds | buffer_offset_sigma | <= 1.5 mV | extracted | 0.91 mV | | CI 8828993, refbuf_offset |
 | Input delay, signal-dependent part | tracking_delay_spread | <= 10 ns | schematic | 0.34 ns | 3.72 ns, slow_cold | CI 8828993, tracking |
+| Supply rejection, vdd to vdac, 600 kHz / 1.2 MHz | supply_rejection | >= 20 dB, unmet | extracted | 5.13 / 2.69 dB | 4.15 / 2.13 dB, fast_hot | CI 798d3ed, supply_ripple |
+| 600 kHz ripple on vdd for 0.25 LSB of error | | | extracted | 0.375 mV | 0.337 mV, fast_hot | CI 798d3ed, supply_ripple |
+| In-situ comparator trip point, states of codes 16 to 1008 | trip_point_worst | within 0.2 mV, unmet | extracted | -0.38 to -0.56 mV | | first cut of trip_point at typ |
+| Leakage drift of the top plate over a conversion | top_plate_drift | <= 0.078 mV, unmet | extracted | 0.008 mV | 0.556 mV, fast_hot | CI 798d3ed, top_plate |
 | Logic setup slack, 5% derate | logic_setup_slack | >= 0 ns | routed logic | 0.415 ns, slow Liberty | | CI 8828993, logic_flow |
 | Logic hold slack, 5% derate | logic_hold_slack | >= 0 ns | routed logic | 0.120 ns, fast Liberty | | CI 8828993, logic_flow |
 
@@ -132,11 +138,15 @@ The drawn core of the reference buffer (146.6 um by 54.6 um).
 
 ## Known limits
 
-The reference noise on vdac is 0.109 to 0.142 LSB rms against the project's budget of 0.10 LSB.
-The model carries it, and the SNDR rows hold with it. The kit-cell netlist of the logic stops on
-the simulator's time step when it runs alone at slow_cold and fast_hot, so at those corners the
-logic runs only as RTL in the co-simulation of the whole converter, and its gates are checked by
-static timing. The
-converter reads about 0.4 LSB high, a whole-converter offset that no block run reproduces, so
-the model reads one code below the transistors at most levels. There is no power-down mode and
-no bootstrapped input switch.
+The supply must be quiet at the clock and its harmonics. The reference buffer passes supply
+ripple above its loop's crossover with only 2 to 7 dB of rejection, so 600 kHz ripple on vdd
+must stay below 0.3 mV for the error of top less hold to stay under 0.25 LSB at every corner.
+
+The converter reads about 0.9 LSB high at every level (1.3 LSB near code 583 at slow_cold), from
+a loss of about 0.1 mV of top less hold at each comparator firing that is not yet traced. The
+comparator's in-situ trip point lies 0.38 to 0.56 mV below its trip point with its inputs held
+still, and depends on the code. At 85 C near full scale the top-plate switch leaks about 0.56 mV
+onto the top plate over a conversion, a gain error that the trim at 27 C does not follow. The
+reference noise on vdac is 0.109 to 0.142 LSB rms against the project's budget of 0.10 LSB; the
+model carries it, and the SNDR rows hold with it. The model reads one code below the
+transistors at most levels. There is no power-down mode and no bootstrapped input switch.
