@@ -142,7 +142,7 @@ The supply must be quiet at the clock and its harmonics. The reference buffer pa
 ripple above its loop's crossover with only 2 to 7 dB of rejection, so 600 kHz ripple on vdd
 must stay below 0.3 mV for the error of top less hold to stay under 0.25 LSB at every corner.
 
-The converter reads about 0.9 LSB high at every level (1.3 LSB near code 583 at slow_cold), from
+The converter reads about 0.9 LSB high at every level, from
 a loss of about 0.1 mV of top less hold at each comparator firing that is not yet traced. The
 comparator's in-situ trip point lies 0.38 to 0.56 mV below its trip point with its inputs held
 still, and depends on the code. At 85 C near full scale the top-plate switch leaks about 0.56 mV
