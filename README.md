@@ -65,7 +65,9 @@ where stated. adc_levels of the landed commit was run once outside CI at fast_ho
 ... adc_levels --corner fast_hot`, on this machine beside no other CI run): every run took the
 deck's own options, worst_error_lsb 1.034, descents 0, model_difference_lsb 1, the analog part
 12.64 uW, in 16.6 minutes of wall time. At slow_cold, run the same way, it read worst_error_lsb
-0.984, descents 0 and model_difference_lsb 1. The source column
+0.984, descents 0 and model_difference_lsb 1, and at typ worst_error_lsb 0.918,
+model_difference_lsb 1 and power 11.54 uW, with the kit-cell logic run once on run 0's edges and
+matching its code. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
