@@ -17,7 +17,7 @@ VVP      ?= vvp
 LOGIC    := build/logic
 MODEL    := build/model
 
-.PHONY: all logic model layout png netlists test test-measure test-model-params test-logic test-comparator-offset test-layout-rules test-sine-fit test-trim test-linearity test-model test-logic-flow test-logic-spice test-trip-point layout-rules crossings flow dac-mismatch model-sweeps plots clean
+.PHONY: all logic model layout png netlists test test-measure test-model-params test-logic test-comparator-offset test-layout-rules test-sine-fit test-trim test-linearity test-model test-logic-flow test-logic-spice test-trip-point test-supply-ripple layout-rules crossings flow dac-mismatch model-sweeps plots clean
 .DELETE_ON_ERROR:
 
 all: netlists logic model layout
@@ -71,7 +71,7 @@ plots: all
 doc/refbuf_layout.png: $(LAYOUT)/refbuf.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $(LYP) $@
 
-test: test-measure test-model-params test-logic test-comparator-offset test-layout-rules layout-rules test-sine-fit test-trim test-linearity test-model test-logic-flow test-logic-spice test-trip-point
+test: test-measure test-model-params test-logic test-comparator-offset test-layout-rules layout-rules test-sine-fit test-trim test-linearity test-model test-logic-flow test-logic-spice test-trip-point test-supply-ripple
 
 test-measure:
 	$(TCLSH) tests/test_measure.tcl
@@ -106,6 +106,10 @@ test-logic-flow:
 # series with the hold input, simulated through signoff at typ
 test-trip-point:
 	$(TCLSH) tests/test_trip_point.tcl
+
+# supply_ripple's analyses and figures after a stand-in with known transfers
+test-supply-ripple:
+	$(TCLSH) tests/test_supply_ripple.tcl
 
 # restarts and joined checks of the segmented kit-cell logic run, from small logs and raw files
 test-logic-spice:

@@ -44,10 +44,12 @@ ccode1 code1 0 5f
 ccode0 code0 0 5f
 cdone done 0 5f
 
-* a 1e12 ohm shunt on every node gives the floating top plate and hold node a dc path
+* a shunt on every node gives the floating top plate and hold node a dc path; it must stay
+* near 1e15 ohm, because the top plate carries one for each dac unit's inner node, and at 1e12
+* those 1025 shunts drew 0.35 nA off it, about 0.1 mV a bit trial
 * reltol 1e-5 reads the same codes and top less hold within 0.05 mV, but its operating point
 * fails at fast_hot (design notes)
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e15
 
 .control
 set num_threads=1

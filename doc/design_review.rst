@@ -255,9 +255,11 @@ single-device runs.
        was taken back out. The plates on vdac float on the reservoir at the comparator's speed,
        which leaves the state of code 1008 open either way.
      - trip_point bisects the input in the states of codes 16, 511, 512 and 1008 at reltol
-       1e-5 at every corner, own rows trip_point_worst and trip_point_spread; hold_match
-       prints the top plate and hold at 1, 30 and 100 MHz with the real switches in a code
-       state; the model takes its trip points from the same deck.
+       1e-5 at every corner among adc_levels' block runs, own rows trip_point_worst and
+       trip_point_spread; hold_match prints the top plate and hold at 1, 30 and 100 MHz with
+       the real switches in a code state. The model keeps the comparator's offset with its
+       inputs held still: given the trip points, which come from one firing out of rest, it
+       read seven of eight levels one code below the transistors.
      - partly
    * - R18
      - At fast_hot near full scale the top-plate switch's NMOS leaks from vmid into a top plate
@@ -290,8 +292,12 @@ single-device runs.
      - offset and model agreement unresolved
      - Run 0 was rerun at reltol 1e-5 with chgtol 1e-13 and 1e-16: no code moved, and top
        less hold before every firing stayed within 0.05 mV, so adc_levels stays at reltol 1e-4,
-       whose operating point converges at fast_hot where reltol 1e-5 fails.
-     - the reruns, recorded in the design notes
+       whose operating point converges at fast_hot where reltol 1e-5 fails. The offset's
+       source was the bench's own: its 1e12 Ohm shunts, one on each of the DAC's 1025 inner
+       nodes, drew about 0.35 nA off the top plate. adc_levels now runs at rshunt 1e15, and
+       every level at typ reads the code of its centre.
+     - the reruns, and run 0 with probes on the top plate's connections, recorded in the
+       design notes
      - yes
    * - R22
      - The bootstrap capacitor of the planned input switch would be charged only while the
@@ -323,7 +329,11 @@ single-device runs.
      - CI budget
      - The time step of a whole-converter run is set by chgtol, not trtol; chgtol 1e-12 halves
        its time points but failed at fast_hot, so it is not taken. The kit-cell logic runs
-       once, on run 0's edges, beside the other runs.
+       once, on run 0's edges, beside the other runs. The trip-point deck runs among
+       adc_levels' block runs, beside the whole-converter runs, in place of its own bench,
+       which had started late in the run and set its end. Device evaluation takes 80 to 85% of a
+       whole-converter run's analysis time, and the eleven bit switches hold 550 of its
+       transistors.
      - the timed CI run, its figures in the README
      - yes
    * - R26

@@ -9,45 +9,7 @@ cd $root
 set work build/tests/trip_point
 file mkdir $work
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc figure {name text} {
-    if {[regexp "(?:^|\[ ,:\])${name}=(-?\[0-9.eE+-\]+)(?:,|\\s|\$)" $text -> value]
-            && [string is double -strict $value]} {
-        return $value
-    }
-    return ""
-}
-
-# the runs of a group at once, a group after the other
-proc simulate {config groups} {
-    set printed {}
-    foreach group $groups {
-        set pipes {}
-        foreach bench $group {
-            dict set pipes $bench [open "|signoff sim $config $bench --corner typ -j 1 2>@1"]
-        }
-        dict for {bench channel} $pipes {
-            set text [read $channel]
-            if {[catch {close $channel}]} {
-                append text "\n(signoff sim exited non-zero)"
-            }
-            dict set printed $bench $text
-        }
-    }
-    return $printed
-}
+source [file join $root tests deck_tests.tcl]
 
 set deck [slurp benches/trip_point.sp]
 set standin [slurp tests/cases/trip_point_standin.sp]
@@ -102,10 +64,6 @@ set printed [simulate $work/trip.toml {
     {trip_standin_worst_first trip_standin_worst_last trip_standin_beyond}
     {trip_shift_none trip_shift_plus trip_shift_minus}
 }]
-
-proc near {value expected tolerance} {
-    expr {$value ne "" && abs($value - $expected) < $tolerance}
-}
 
 test standin-states {planted trips read back state by state} -body {
     set text [dict get $printed trip_standin_worst_first]

@@ -7,10 +7,12 @@
 # comparator, and its supply power is added to the converter's. The other corners print the
 # analog part alone.
 # The model's block runs go beside the whole-converter runs, and the model then converts the
-# same frames from reset, for model_difference_lsb.
+# same frames from reset, for model_difference_lsb. benches/trip_point.sp runs beside them too,
+# and adc_levels prints its in-situ trip points for their own rows.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] model_params.tcl]
 
 set root [pwd]
 set folder [measure::environment SIGNOFF_DIR]
@@ -98,16 +100,21 @@ set run_options {
     {{reltol=1e-4 rshunt} {reltol=1e-4 chgtol=2e-14 rshunt}}
 }
 
-proc run_lines {index attempt} {
-    set levels [lindex $::runs $index]
-    set params [lmap code $levels name {level0 level1 level2} {format "%s=%.9e" $name [expr {($code + 0.5) * $measure::lsb}]}]
-    set lines $::body
-    foreach {from to} [lindex $::run_options $attempt] {
+# a deck's lines with each 'from' replaced by its 'to'; a 'from' that the deck lacks is an error
+proc changed {name lines changes} {
+    foreach {from to} $changes {
         if {[lsearch -glob $lines "*$from*"] < 0} {
-            error "adc_levels.sp has no '$from' to change"
+            error "$name has no '$from' to change"
         }
         set lines [lmap line $lines {string map [list $from $to] $line}]
     }
+    return $lines
+}
+
+proc run_lines {index attempt} {
+    set levels [lindex $::runs $index]
+    set params [lmap code $levels name {level0 level1 level2} {format "%s=%.9e" $name [expr {($code + 0.5) * $measure::lsb}]}]
+    set lines [changed adc_levels.sp $::body [lindex $::run_options $attempt]]
     return [list "adc_levels run $index, levels $levels, option set $attempt" ".include $::header" ".include $::netlist" ".include $::stdcells" {*}$lines ".param [join $params]" ".end"]
 }
 
@@ -131,6 +138,10 @@ puts $file [list model_params::corner $blocks]
 close $file
 launch $blocks {} {tclsh blocks.tcl}
 
+# the in-situ trip points for their own rows, beside the other runs
+set trip_place [file join $folder trip]
+launch $trip_place [list "adc_levels trip_point at $corner" ".include $header" ".include $netlist" ".include $stdcells" {*}[deck_body trip_point.sp] .end]
+
 # A logic run that stops on the time step at a clock edge is run again with the next of these
 # option sets, in this order, and the first that reaches the end gives the power. Which run
 # stops changes with the option set, and runs that reached the end agreed within 1%.
@@ -141,13 +152,7 @@ set option_sets {
     {{method=gear} {method=trap}}
 }
 proc logic_lines {changes} {
-    set lines [deck_body adc_levels_logic.sp]
-    foreach {from to} $changes {
-        if {[lsearch -glob $lines "*$from*"] < 0} {
-            error "adc_levels_logic.sp has no '$from' to change"
-        }
-        set lines [lmap line $lines {string map [list $from $to] $line}]
-    }
+    set lines [changed adc_levels_logic.sp [deck_body adc_levels_logic.sp] $changes]
     return [list "adc_levels logic run" ".include $::header" ".include $::stdcells" {*}$lines]
 }
 
@@ -206,6 +211,7 @@ foreach index {0 1 2 3} {
     check_log [dict get $run_place $index]
     puts "run${index}_option_set = [dict get $run_attempt $index]"
 }
+check_log $trip_place
 give_up
 
 if {$logic} {
@@ -269,6 +275,13 @@ if {$logic} {
     set cpu [expr {$cpu + [measure::log_value $logic_log {Total analysis time \(seconds\)}] / 60.0}]
 }
 
+# the in-situ trip points; the model does not take them (design notes)
+set trip_log [file join $trip_place run.log]
+set trips {}
+foreach name {trip16_mv trip511_mv trip512_mv trip1008_mv trip_worst_mv trip_spread_mv} {
+    lappend trips $name [model_params::figure $trip_log $name]
+}
+
 # the model at this corner on the same frames, from reset as each run
 set params [model::read_params [file join $blocks model_params.txt]]
 set model_codes {}
@@ -301,6 +314,9 @@ puts [format "analog_power_uw = %.3f" $analog_power]
 if {$logic} {
     puts [format "logic_power_uw = %.3f" $logic_power]
     puts [format "power_uw = %.3f" [expr {$analog_power + $logic_power}]]
+}
+foreach {name value} $trips {
+    puts [format "%s = %.4f" $name $value]
 }
 puts [format "top_min_mv = %.1f" [expr {1000 * $top_low}]]
 puts [format "top_over_vdd_mv = %.1f" [expr {1000 * ($top_high - $vdd)}]]

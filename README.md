@@ -175,8 +175,9 @@ code 16), the circuit of refbuf_offset for the 32 taps and the buffer offset, co
 at vmid 0.4 V, the vmid 0.4 V pass of comparator_noise, refbuf_noise, the circuit of refbuf_step
 for the residue, and tracking for the delay at nine input levels. model_sine and adc_levels run
 them at the nominal trim word 16; trim runs its own set at each mismatch sample. The model does
-not take the in-situ trip points of trip_point (design notes, section "Model with the in-situ
-trip points").
+not take the in-situ trip points of trip_point: given them, it read seven of eight levels one
+code below the transistors at typ, where without them it reads the same codes (design notes,
+section "Model with the trip points, after the shunts").
 
 | Parameter | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |

@@ -291,7 +291,9 @@ comparator_noise finds with its inputs held still. Both terms are under 1.5 LSB 
 cancel. top_plate at fast_hot showed top less hold drifting 0.77 mV over decisions 3 to 8 near
 full scale, the same at reltol 1e-5. Sub-threshold leakage of the top plate's sample-switch NMOS
 while the top plate sits near vss at 85 C is the likely part of it, since the hold switch has no
-voltage across it. Neither cause is confirmed or mended yet.
+voltage across it. Neither cause is confirmed or mended yet. (Later traced: the first term was
+the bench's shunts on the DAC's inner nodes, section "Shunts on the DAC's inner nodes drained
+the top plate".)
 
 The sampled input also sits 0.09 mV above the source (0.11 LSB). The vdac switches, now 33 um
 in all, leak about 90 nA from vdac into the bottom plates while they track, and that current
@@ -578,7 +580,8 @@ model, whose comparator offset comes from the comparator with its inputs held st
 code of each centre. model_difference_lsb is therefore 1 at every corner, at the limit of
 model_agreement. No block run yet carries the part of the offset that appears only in the
 whole converter, so the model cannot take it, and a noise draw of the model that lands one code
-low on any level would read 2.
+low on any level would read 2. The offset was later traced to the bench's shunts (section
+"Shunts on the DAC's inner nodes drained the top plate").
 
 ## Trim word against its noiseless error
 
@@ -635,7 +638,8 @@ with its 42 us time constant. A run with vmid, the top plate and the hold node s
 string's 0.4 V (.ic) moved top less hold before each firing by at most 0.11 mV and read the same
 codes, so the unsettled vmid is not the cause either. trip_point fires once after each sample
 and does not see this growth, which appears only over a conversion of ten firings; its cause is
-not traced.
+not traced. (It was traced later to the bench's shunts, section "Shunts on the DAC's inner nodes
+drained the top plate".)
 
 ## Kit-cell logic on a timed comparator
 
@@ -883,4 +887,58 @@ and tolerance"). A comparator alone firing ten times on inputs held through 100 
 a firing (typ, schematic), a tenth of that, with both nodes rising and the hold node more. The
 trip points were taken back out of the model, and the code that read them was removed with them,
 because the in-situ bench does not yet carry the mechanism that sets the converter's offset. A
-bench that fires a whole conversion in each state would.
+bench that fires a whole conversion in each state would. Once that mechanism was found to be the
+bench's shunts and mended, the model was given the trip points again (section "Model with the
+trip points, after the shunts").
+
+## Shunts on the DAC's inner nodes drained the top plate
+
+adc_levels ran with the rshunt option at 1e12 Ohm, which puts a shunt to ground on every node.
+The kit's cap_cmim has an inner node between its 55 mOhm series resistor and the capacitor, so
+the top plate carried 1025 of these shunts in parallel, about 1 GOhm, while the hold node carried
+five. Near 0.35 V the top plate lost about 0.35 nA: 0.053 mV/us, about 0.09 mV over each 1.67 us
+bit period and 0.8 mV by the LSB decision. This was the loss of about 0.1 mV a firing (section
+"Whole-converter run time and tolerance") and the whole of the converter's offset of about
++0.9 LSB. The same shunts held the floating top plate near 0 V in the operating point, and
+tracking then shared that charge with vmid, which is why the hold node sampled vmid at 0.353 V
+in the first frame.
+
+It was found on run 0 at typ (schematic, extracted buffer), run by hand to 31 us. Zero-volt
+sources in series with the top plate's and the hold node's connections to the sample switch and
+to the comparator gave the charge into each over every bit period: under 0.07 fC a period, where
+the drop needs 0.6 fC. The bottom plates sat within 0.1 uV of vss and vdac. Top less hold fell
+steadily between firings, not at them, and the step a DAC unit gave read 0.747 mV for the large
+bits and up to 0.81 mV for the LSB, where charge held on the top plate makes it one figure. With
+no current into the top plate through its devices and linear plates, a conductance to ground was
+left, and the shunts were it.
+
+adc_levels now runs at rshunt 1e15, as comparator_noise, comparator_offset and trip_point do. At
+typ every step between firings is 0.952 of its ideal size, top less hold before the LSB firing of
+level 16 reads 0.12 mV below the DAC and the sampled input, the hold node samples vmid at
+0.393 V, and every level reads the code of its centre (errors -0.079 to -0.108 LSB, worst
+0.105 LSB), with model_difference_lsb 0 and 34003 time points for run 0 where it took 34305
+(signoff sim at typ, model without trip points). The earlier figures of adc_levels (the CI runs
+of 8828993 and 798d3ed and the hand runs of the landed deck) carry this loss.
+
+A looser charge tolerance was tried on the same run 0 with the old shunts: chgtol 1e-13 at reltol
+1e-4 took 17041 time points and 561 s of analysis against 34305 and 1087 s, read the same three
+codes, and moved top less hold before the firings by up to 0.072 mV, growing by about 0.007 mV a
+firing. It was not taken, because it was run at typ alone.
+
+## Model with the trip points, after the shunts
+
+With the shunts mended, adc_levels at typ was run twice by signoff sim, once with the model on
+its block runs alone and once with the model given trip_point's four in-situ trip points
+(-0.525, -0.521, -0.380 and -0.558 mV, taken straight between the trial words 17, 511, 513 and
+1009 as in section "Model with the in-situ trip points"). The transistors read the code of every
+level's centre both times. Without the trip points the model read the same twelve codes
+(model_difference_lsb 0); with them it read seven of the eight counted levels one code low (16,
+1008, 158, 866, 299, 441 and 583), model_difference_lsb 1.
+
+The converter's own decisions put its trip point above the bench's: at level 16 it kept bit 4
+with top less hold at -0.503 mV just before the firing, where a trip point of -0.525 mV would
+have dropped it. trip_point samples from the tracking operating point and fires once, with the
+comparator's common node and integrating nodes at rest, while in the converter the comparator
+has fired every 1.67 us before every decision but the MSB. The model therefore keeps the offset
+of the comparator with its inputs held still, and the in-situ trip points serve their own rows.
+A trip bench that fires in the converter's rhythm before the bisected firing is the next step.
