@@ -50,24 +50,13 @@ block runs at the same corner. The macro's reference manual is doc/datasheet.md.
 
 ## Results
 
-Figures of the rows that stood before this revision come from the CI run of commit 8828993 on
-2026-12-26 (`.ci/run` on a fresh clone with an empty HOME, `signoff run` on
-signoff/conifer_adc.toml and signoff/refbuf.toml with `-j 8`; SIGNOFF OPEN and SIGNOFF PASS, exit
-0, 42 min 27 s). The rows added in this revision (trip_point, supply_ripple, the drift of
-top_plate, logic_spice in segments) and hold_match, which now runs with the real bit switches,
-come from the CI run of commit 798d3ed on 2026-12-26 (exit 1, 68 min 17 s). That run carried a
-second vss switch in every bit switch, which was then taken back out because adc_levels failed
-to run through at fast_hot with it (design notes, section "Whole-converter run stopped on the
-time step"); its figures of the other rows are not used here. The landed design is the design of
-8828993 with these benches added, and no CI run of it finished in this session, so the figures
-of trip_point and hold_match without the second vss switch are those of a schematic run at typ
-where stated. adc_levels of the landed commit was run once outside CI at fast_hot (`signoff sim
-... adc_levels --corner fast_hot`, on this machine beside no other CI run): every run took the
-deck's own options, worst_error_lsb 1.034, descents 0, model_difference_lsb 1, the analog part
-12.64 uW, in 16.6 minutes of wall time. At slow_cold, run the same way, it read worst_error_lsb
-0.984, descents 0 and model_difference_lsb 1, and at typ worst_error_lsb 0.918,
-model_difference_lsb 1 and power 11.54 uW, with the kit-cell logic run once on run 0's edges and
-matching its code. The source column
+Figures come from the CI run of commit 45903b0 on 2026-12-26 (`.ci/run` on a fresh clone with an
+empty HOME, `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with `-j 8`;
+SIGNOFF OPEN and SIGNOFF PASS, exit 0, 60 min 6 s). That commit runs the whole converter with
+shunts of 1e15 Ohm in place of 1e12 Ohm (design notes, section "Shunts on the DAC's inner nodes
+drained the top plate"); the whole-converter figures of earlier runs (8828993, 798d3ed and the
+landing run of 276c7c8, which passed in 65 min 39 s) carry a loss of charge from the top plate
+through those shunts and are not used here. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
@@ -80,15 +69,15 @@ own are the project's, beside the specification's. Mismatch rows take fixed seed
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | buffer_phase_margin | refbuf_loop.phase_margin_deg | >= 55 deg | extracted refbuf | 73.3 | 78.7 | 69.2 | met |
 | buffer_settling | refbuf_step.error_mv | <= 0.4 mV | extracted refbuf | 0.0362 | 0.0862 | 0.0104 | met |
-| dc_levels_typical | adc_levels.worst_error_lsb | <= 2 LSB | extracted refbuf | 0.918 |  |  | met |
-| dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | extracted refbuf | 0.918 | 0.984 | 1.03 | met |
+| dc_levels_typical | adc_levels.worst_error_lsb | <= 2 LSB | extracted refbuf | 0.105 |  |  | met |
+| dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | extracted refbuf | 0.105 | 0.117 | 0.999 | met |
 | dc_levels_ascending | adc_levels.descents | <= 0 codes | extracted refbuf | 0 | 0 | 0 | met |
-| power | adc_levels.power_uw | <= 20 uW | extracted refbuf | 11.5 |  |  | met |
-| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB | model against extracted refbuf | 1 | 1 | 1 | met |
+| power | adc_levels.power_uw | <= 20 uW | extracted refbuf | 11.52 |  |  | met |
+| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB | model against extracted refbuf | 0 | 0 | 1 | met |
 | comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | schematic | 0.178 | 0.128 | 0.229 | met (stretch) |
 | trim_full_scale | trim.fs_error_after_lsb | <= 1.5 LSB | model | worst 0.703 of 30 samples (0.016 to 0.703) |  |  | met |
 | trim_full_scale_before | trim.fs_error_before_lsb | printed | model | 0.156 to 6.44 over 30 samples |  |  | printed |
-| sndr_worst_corner | model_sine.sndr_db | >= 56 dB | model | 59.86 | 60.48 | 58.99 | met |
+| sndr_worst_corner | model_sine.sndr_db | >= 56 dB | model | 59.86 | 60.48 | 59.01 | met |
 | sndr_typical_stretch | model_sine.sndr_db | >= 59 dB | model | 59.86 |  |  | met (stretch) |
 | logic_bench | logic_bench.failures | <= 0 failures | RTL around the model, Icarus | 0 |  |  | met |
 | logic_reset | logic_bench.reset_unknowns | <= 0 outputs | RTL, Icarus | 0 |  |  | met |
@@ -108,16 +97,16 @@ own are the project's, beside the specification's. Mismatch rows take fixed seed
 | comparator_offset (own) | comparator_noise.offset_mv | <= 0.39 mV | schematic | 0.0502 | 0.0168 | 0.05 | met |
 | comparator_offset_sigma (own) | comparator_offset.offset_mv | <= 2.0 mV | schematic | sigma 1.94 (mean 0.146, 20 samples) |  |  | met |
 | comparator_decision (own) | comparator_noise.decision_ns | <= 100 ns | schematic | 15.4 | 34.4 | 10.0 | met |
-| hold_match (own) | hold_match.hold_ratio | 0.9 to 1.1 | schematic | 1.000 | 1.008 | 0.990 | met (798d3ed, real bit switches in the state of code 16) |
+| hold_match (own) | hold_match.hold_ratio | 0.9 to 1.1 | schematic | 1.000 | 1.008 | 0.990 | met (real bit switches in the state of code 16) |
 | tracking_delay_spread (own) | tracking.delay_spread_ns | <= 10 ns | schematic | 0.341 | 3.72 | 0.144 | met |
 | q_rdy_delay (own) | comparator_noise.q_rdy_min_ns | >= 1 ns | schematic | 2.12 | 2.48 | 1.91 | met |
-| logic_spice_failures (own) | logic_spice.failures | <= 0 checks | schematic | 0 | 0 | 0 | met (798d3ed, in segments: one at typ, two at the other corners) |
+| logic_spice_failures (own) | logic_spice.failures | <= 0 checks | schematic | 0 | 0 | 0 | met (in segments) |
 | top_plate_low (own) | top_plate.top_min_mv | >= -50 mV | extracted refbuf | -25.5 | -16.0 | -26.3 | met |
 | top_plate_high (own) | top_plate.top_over_vdd_mv | <= 50 mV | extracted refbuf | -326.5 | -216.5 | -407.8 | met |
-| trip_point_worst (own) | trip_point.trip_worst_mv | -0.2 to 0.2 mV | extracted refbuf | -0.558 (first cut of the deck at typ, before the second vss switch); -0.557 in 798d3ed | -0.501 (798d3ed) | -0.628 (798d3ed) | unmet, open (pending) |
-| trip_point_spread (own) | trip_point.trip_spread_mv | <= 0.1 mV | extracted refbuf | 0.178 (first cut of the deck at typ, before the second vss switch); 0.532 in 798d3ed | 0.500 (798d3ed) | 0.602 (798d3ed) | unmet, open (pending) |
-| top_plate_drift (own) | top_plate.top_drift_mv | <= 0.078 mV | extracted refbuf | 0.0081 | 0.0001 | 0.556 | unmet at fast_hot, open (pending), 798d3ed |
-| supply_rejection (own) | supply_ripple.psrr_vdac_min_db | >= 20 dB | extracted refbuf | 2.69 | 3.66 | 2.13 | unmet, open (pending), 798d3ed |
+| trip_point_worst (own) | adc_levels.trip_worst_mv | -0.2 to 0.2 mV | extracted refbuf | -0.558 | -0.502 | -0.866 | unmet, open (pending) |
+| trip_point_spread (own) | adc_levels.trip_spread_mv | <= 0.1 mV | extracted refbuf | 0.179 | 0.211 | 0.338 | unmet, open (pending) |
+| top_plate_drift (own) | top_plate.top_drift_mv | <= 0.078 mV | extracted refbuf | 0.0081 | 0.0001 | 0.555 | unmet at fast_hot, open (pending) |
+| supply_rejection (own) | supply_ripple.psrr_vdac_min_db | >= 20 dB | extracted refbuf | 2.69 | 3.66 | 2.12 | unmet, open (pending) |
 | buffer_phase_margin (refbuf.toml) | refbuf_core_loop.phase_margin_deg | >= 55 deg | extracted refbuf | 71.3 | 75.8 | 67.5 | met |
 
 The code read at each level of the whole-converter run (adc_levels, same CI run). The error of
@@ -127,29 +116,28 @@ they track.
 
 | Level | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| 16 | 17 | 17 | 17 |
-| 158 | 159 | 159 | 158 |
-| 299 | 300 | 300 | 299 |
-| 441 | 442 | 442 | 441 |
-| 583 | 584 | 584 | 584 |
-| 725 | 726 | 726 | 726 |
-| 866 | 867 | 867 | 867 |
-| 1008 | 1009 | 1009 | 1009 |
+| 16 | 16 | 16 | 15 |
+| 158 | 158 | 158 | 157 |
+| 299 | 299 | 299 | 298 |
+| 441 | 441 | 441 | 440 |
+| 583 | 583 | 583 | 582 |
+| 725 | 725 | 725 | 724 |
+| 866 | 866 | 866 | 865 |
+| 1008 | 1008 | 1008 | 1007 |
 
-Every level at typ and slow_cold, and most at fast_hot, read one code high. The model, run by
-adc_levels on the same frames at each corner, read the code of each level's centre at every
-corner, so model_difference_lsb is 1, at the limit of model_agreement. The input sits 0.6
-LSB above a transition at each level, so the converter carries an offset of about +0.4 LSB,
-which the design notes trace (section "Offset of the converter") and which is not mended yet.
-The redrawn buffer moved its own systematic offset from +0.19 to -0.20 mV at typ (trim_steps),
-which lowers vdac and adds about 0.25 LSB to it. The top plate stayed between 4.5 mV and
-vdd - 277 mV over every conversion of adc_levels. Power at typ is 10.61 uW from the supply and
+At typ and slow_cold every level reads the code of its centre (errors of -0.08 to -0.12 LSB),
+and so does the model, run by adc_levels on the same frames at each corner: model_difference_lsb
+is 0 there. At fast_hot every level reads one code low (errors near -1.0 LSB) while the model
+reads the centres, so model_difference_lsb is 1, at the limit of model_agreement. The cause is
+the comparator's in-situ trip point, which trip_point finds at -0.53 to -0.87 mV of top less hold
+at fast_hot (-0.38 to -0.56 mV at typ) against 0.05 mV with its inputs held still; the inputs
+sit 0.6 LSB (0.47 mV) above a transition, so at fast_hot the LSB decision falls the other way.
+The model keeps the held-still offset (section Model). The top plate stayed between 47.9 mV and
+vdd - 243.6 mV over every conversion of adc_levels. Power at typ is 10.60 uW from the supply and
 reference pins in the whole-converter run (the bias current included) and 0.92 uW for the
-kit-cell logic alone on the same frames. In that run the logic alone ran after each of the four
-whole-converter runs and checked no output. adc_levels now runs it once, at typ where power is
-judged, on the comparator edges of run 0 as soon as run 0 ends, and fails unless its code and
-done match run 0's first conversion; in the run of 798d3ed it converted that frame to 17 as run 0
-did and drew 0.921 uW. The analog part was 10.41 uW at slow_cold and 12.64 uW at fast_hot.
+kit-cell logic alone, which runs once, at typ where power is judged, on the comparator edges of
+run 0, and converted that frame to 16 as run 0 did. The analog part was 10.39 uW at slow_cold and
+12.61 uW at fast_hot.
 
 ## Model
 
@@ -284,52 +272,51 @@ Five planted faults run in CI, each a patch applied to a copy:
 | tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | 48.38 dB at typ, 48.41 at slow_cold, 48.45 at fast_hot |
 
 The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run of design
-review R7. It took 42 min 27 s, over the aim of 30 minutes: signoff's spec check took 39.0 min,
-set by adc_levels at typ, and the faults 155 s. The dac fault was first caught only at typ and
-fast_hot, because the model's comparator noise run stopped on the time step at slow_cold under
-it (design notes, section "Model fault that stopped a block run").
+reviews R7 and R25. It took 60 min 6 s, over the aim of 30 minutes: the build and make test 3.6 min,
+signoff's spec check 52.0 min, set by adc_levels, and the faults 252 s. The earlier runs took
+42 min 27 s (8828993, before the in-situ benches), 68 min 17 s (798d3ed) and 65 min 39 s (the
+landing run of 276c7c8).
 
 Run times in the same CI run, wall clock from each run's deck (or command) to the end of its
-log, with 8 cores shared by all benches (each ngspice run on one thread; adc_levels runs four
-whole-converter runs and the model's block runs in parallel, then at typ the kit-cell logic
-runs, so the CI run had more runs than cores). Mismatch benches give the span of their samples
-and the sum over them.
+log, with 8 cores shared by all benches (each ngspice run on one thread). adc_levels runs four
+whole-converter runs, the model's block runs (three at a time) and the trip-point deck in
+parallel, then at typ the kit-cell logic, so during its first 43 minutes the CI run had about
+twenty runs on its 8 cores and a load average near 20. Mismatch benches give the span of their
+samples and the sum over them.
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 21 s | 36 s | 10 s |
-| refbuf_step | 250 s | 249 s | 259 s |
-| refbuf_startup | 42 s | 50 s | 38 s |
-| trim_steps | 120 s | 214 s | 74 s |
-| refbuf_noise | 13 s | 29 s | 10 s |
-| top_plate | 243 s | 266 s | 245 s |
-| comparator_noise | 260 s | 297 s | 222 s |
-| tracking | 14 s | 11 s | 16 s |
-| hold_match | 1 s | 1 s | 1 s |
-| logic_spice | 280 s | 210 s, to its stop | 255 s, to its stop |
-| adc_levels | 39.0 min | 30.7 min | 30.0 min |
-| model_sine | 212 s | 208 s | 173 s |
-| comparator_offset, 20 samples | 184 s (889 s summed) | | |
-| refbuf_offset, 20 samples | 70 s (217 s summed) | | |
-| ladder_tap, 20 samples | 14 s (28 s summed) | | |
-| trim, 30 samples | 1241 s (5262 s summed) | | |
+| refbuf_loop | 25 s | 44 s | 12 s |
+| refbuf_step | 383 s | 373 s | 403 s |
+| refbuf_startup | 31 s | 37 s | 36 s |
+| trim_steps | 135 s | 182 s | 79 s |
+| refbuf_noise | 15 s | 25 s | 7 s |
+| top_plate | 315 s | 315 s | 304 s |
+| comparator_noise | 419 s | 464 s | 327 s |
+| tracking | 13 s | 13 s | 13 s |
+| hold_match | 24 s | 28 s | 13 s |
+| logic_spice | 339 s | 376 s | 349 s |
+| supply_ripple | 55 s | 57 s | 52 s |
+| adc_levels | 48.7 min | 43.8 min | 42.4 min |
+| trip-point deck, inside adc_levels | 35.3 min | 42.8 min | 34.3 min |
+| model_sine | 282 s | 312 s | 230 s |
+| comparator_offset, 20 samples | 101 s (617 s summed) | | |
+| refbuf_offset, 20 samples | 54 s (143 s summed) | | |
+| ladder_tap, 20 samples | 4 s (10 s summed) | | |
+| trim, 30 samples | 2099 s (9163 s summed) | | |
 | logic_bench | 8 s | | |
-| logic_flow | 150 s | | |
+| logic_flow | 179 s | | |
 
-adc_levels used 136.6, 121.1 and 117.7 CPU-minutes at typ, slow_cold and fast_hot (ngspice
-analysis time of the whole-converter and kit-cell logic runs that reached their end, without the
-model's block runs), against a budget of 15 minutes a corner; at typ 8.6 min of its wall time
-went to the kit-cell logic, one run of which ran twice. model_sine spent 2.6 to 3.1 min of its
-wall time in its block runs and under 20 s in the model.
-In the CI run of 798d3ed (68 min 17 s, with the second vss switch and adc_levels at reltol 1e-5
-and chgtol 1e-12) the spec check took 58 min and the faults 230 s. adc_levels took 36, 28 and
-28 min at typ, slow_cold and fast_hot (118 and 112 CPU-minutes at typ and slow_cold), trip_point
-17, 19 and 16 min, started only after 37 minutes of the run, top_plate 8 min, logic_spice 6 to
-7 min, supply_ripple 70 to 95 s, and trim 6498 CPU-seconds over its 30 samples. The landed deck
-runs adc_levels at reltol 1e-4 again, as in 8828993. The 30-minute aim is missed and is listed
-in signoff/pending.
-Single-thread times of the benches on an idle machine were not recorded; the design notes give
-the times that were measured on one thread while the benches were designed.
+adc_levels' whole-converter runs and kit-cell logic run used 176.5, 172.5 and 167.3 CPU-minutes
+of ngspice analysis at typ, slow_cold and fast_hot under that load, where the same runs at typ
+took 70 to 74 CPU-minutes on a machine running little else (signoff sim, 17.7 and 22.4 min of
+wall time); the kit-cell logic took 6.0 min after run 0 ended. The trip-point deck, which ran as
+its own bench in 798d3ed and started there only after 37 minutes, now runs beside the
+whole-converter runs and ends before them, and the spec check ends 6 min sooner than in 798d3ed.
+A whole-converter run spends about 80% of its analysis evaluating its transistors (design notes,
+section "Where a whole-converter run spends its time"). The 30-minute aim is missed and is listed
+in signoff/pending. Single-thread times of the benches on an idle machine were not recorded; the
+design notes give the times that were measured on one thread while the benches were designed.
 
 ## Running
 
@@ -377,9 +364,9 @@ CI runs .ci/run, which installs what it uses, builds from source, runs `make tes
 | rtl/sar_logic.sv | SAR logic |
 | model/ | the real-number model around rtl/sar_logic.sv, and the driver that runs it from a parameter file |
 | flow/ | the OpenROAD-flow-scripts configuration and constraints of sar_logic |
-| benches/ | ngspice decks run by signoff; sar_logic_cosim.spice wraps the RTL for d_cosim, adc_levels_logic.sp is the kit-cell logic alone that tools/adc_levels.tcl runs for its power, adc_levels_controls.spice holds the clock, reset and start that both share, and comparator_inputs.spice holds the DAC, sample switch, comparator and sources that comparator_noise and comparator_offset share; refbuf_core_loop.sp is the analog configuration's copy of refbuf_loop with the DAC drawn from kit devices |
+| benches/ | ngspice decks run by signoff; sar_logic_cosim.spice wraps the RTL for d_cosim, adc_levels_logic.sp is the kit-cell logic alone that tools/adc_levels.tcl runs for its power, trip_point.sp is the in-situ trip point that tools/adc_levels.tcl runs beside the whole converter, adc_levels_controls.spice holds the clock, reset and start that both share, and comparator_inputs.spice holds the DAC, sample switch, comparator and sources that comparator_noise and comparator_offset share; refbuf_core_loop.sp is the analog configuration's copy of refbuf_loop with the DAC drawn from kit devices |
 | tools/ | measurement code and command benches: the whole-converter run, the model's block runs (model_params.tcl), the model runner, the sine fit, the trim procedure and its bench, the logic bench and flow, and the scripts of the runs outside CI |
 | scripts/ | generators, the synthesis script, the refbuf layout script and the script that names its extracted devices after the schematic, the layout-rule script, the layout image script and the datasheet's plot script |
-| tests/ | the project's own tests, with their inputs in tests/cases and the planted faults in tests/faults |
+| tests/ | the project's own tests, with their inputs in tests/cases and the planted faults in tests/faults; deck_tests.tcl holds what the known-answer tests of trip_point and supply_ripple share |
 | signoff/ | signoff configurations (conifer_adc of kind models, refbuf of kind analog), the locked limits and the list of open items; signoff/sweeps holds the configurations of the runs outside CI |
 | doc/ | datasheet, design review, design notes, the crossings, DAC mismatch and model sweep tables, and the plots |

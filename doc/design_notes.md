@@ -836,6 +836,11 @@ and -0.5574 mV in 8.7 minutes, and chgtol 1e-15 read -0.0256 and -0.5565 mV in 1
 on a lightly loaded machine. The deck now runs at the default chgtol with six trials within 1.2 mV, which keeps
 the resolution of 0.0375 mV at the input.
 
+As its own bench it started only after 37 minutes of the CI run of 798d3ed and set the run's end
+(16 to 19 minutes a corner). tools/adc_levels.tcl now runs the deck beside its whole-converter
+runs, where in the CI run of 45903b0 it took 34 to 43 minutes under a load near 20 and ended
+before them, and adc_levels prints its figures for the rows.
+
 ## Plates on vdac float on the reservoir (open)
 
 In the state of code 1008 the plates on vdac reach vss only through the 9.8 pF reservoir, because
@@ -918,7 +923,10 @@ level 16 reads 0.12 mV below the DAC and the sampled input, the hold node sample
 0.393 V, and every level reads the code of its centre (errors -0.079 to -0.108 LSB, worst
 0.105 LSB), with model_difference_lsb 0 and 34003 time points for run 0 where it took 34305
 (signoff sim at typ, model without trip points). The earlier figures of adc_levels (the CI runs
-of 8828993 and 798d3ed and the hand runs of the landed deck) carry this loss.
+of 8828993 and 798d3ed and the hand runs of the landed deck) carry this loss. In the CI run of
+45903b0 slow_cold also read every centre (worst 0.117 LSB), while fast_hot read every level one
+code low (worst 0.999 LSB), which the loss had hidden there (section "Model with the trip
+points, after the shunts").
 
 A looser charge tolerance was tried on the same run 0 with the old shunts: chgtol 1e-13 at reltol
 1e-4 took 17041 time points and 561 s of analysis against 34305 and 1087 s, read the same three
@@ -942,3 +950,24 @@ comparator's common node and integrating nodes at rest, while in the converter t
 has fired every 1.67 us before every decision but the MSB. The model therefore keeps the offset
 of the comparator with its inputs held still, and the in-situ trip points serve their own rows.
 A trip bench that fires in the converter's rhythm before the bisected firing is the next step.
+
+In the CI run of 45903b0 the converter read every level's centre at typ and slow_cold, as the
+model did (model_difference_lsb 0), but one code low at every level at fast_hot (worst error
+-0.999 LSB), where trip_point read -0.53 to -0.87 mV and the model, deciding at -0.06 mV, read
+the centres (model_difference_lsb 1). There the trip points would move the model toward the
+transistors; the model with them was run at typ alone.
+
+## Where a whole-converter run spends its time
+
+ngspice's own accounting of run 0 at typ (the deck of 276c7c8, one thread, 74 us, 34305 time
+points and 114867 iterations) gave 1087 s of analysis: 879 s loading the matrix, that is
+evaluating the devices, 114 s factoring it, 33 s solving and 25 s in truncation-error control.
+The first 31 us alone gave 243 of 286 s to the load. The factor and solve, where the DAC's 1024
+units and their 55 mOhm resistors add rows, take under 15%, which agrees with the count of time
+points changing by 2% without those resistors (section "Whole-converter run time and
+tolerance"). The load is set by the transistors: of about 760 in the run, the eleven bit
+switches hold 550, trim_mux 134 and the comparator 49, beside 121 rppd resistors in the ladder;
+every one is evaluated at every iteration, though most of them change state only at sampling or
+once a conversion. Cutting that needs fewer time points (a looser chgtol, section "Shunts on
+the DAC's inner nodes drained the top plate") or fewer devices in the run, neither of which was
+taken without a run at every corner.
