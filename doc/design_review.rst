@@ -255,11 +255,11 @@ single-device runs.
        was taken back out. The plates on vdac float on the reservoir at the comparator's speed,
        which leaves the state of code 1008 open either way.
      - trip_point bisects the input in the states of codes 16, 511, 512 and 1008 at reltol
-       1e-5 at every corner among adc_levels' block runs, own rows trip_point_worst and
+       1e-5 at every corner beside adc_levels' whole-converter runs, own rows trip_point_worst and
        trip_point_spread; hold_match prints the top plate and hold at 1, 30 and 100 MHz with
        the real switches in a code state. The model keeps the comparator's offset with its
        inputs held still: given the trip points, which come from one firing out of rest, it
-       read seven of eight levels one code below the transistors.
+       read seven of eight levels one code below the transistors at typ.
      - partly
    * - R18
      - At fast_hot near full scale the top-plate switch's NMOS leaks from vmid into a top plate

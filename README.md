@@ -272,10 +272,10 @@ Five planted faults run in CI, each a patch applied to a copy:
 | tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | 48.38 dB at typ, 48.41 at slow_cold, 48.45 at fast_hot |
 
 The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run of design
-reviews R7 and R25. It took 60 min 6 s, over the aim of 30 minutes: the build and make test 3.6 min,
-signoff's spec check 52.0 min, set by adc_levels, and the faults 252 s. The earlier runs took
-42 min 27 s (8828993, before the in-situ benches), 68 min 17 s (798d3ed) and 65 min 39 s (the
-landing run of 276c7c8).
+reviews R7 and R25. It took 60 min 6 s, over the aim of 30 minutes: the build and make test
+3.6 min, signoff's spec check 52.0 min, set by adc_levels, and the faults 252 s. The earlier
+runs took 42 min 27 s (8828993, before the in-situ benches), 68 min 17 s (798d3ed) and
+65 min 39 s (the landing run of 276c7c8).
 
 Run times in the same CI run, wall clock from each run's deck (or command) to the end of its
 log, with 8 cores shared by all benches (each ngspice run on one thread). adc_levels runs four

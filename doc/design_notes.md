@@ -957,6 +957,21 @@ model did (model_difference_lsb 0), but one code low at every level at fast_hot 
 the centres (model_difference_lsb 1). There the trip points would move the model toward the
 transistors; the model with them was run at typ alone.
 
+A copy of trip_point that fires the comparator once, one bit period (1.67 us, the clock high for
+half of it) before the bisected firing, was run by hand through signoff sim in the states of
+codes 16 and 1008 (schematic, extracted buffer, after the CI run; not in CI):
+
+| State | typ, one firing | typ, after a firing | fast_hot, one firing | fast_hot, after a firing |
+| --- | --- | --- | --- | --- |
+| code 16 | -0.525 mV | -0.497 mV | -0.866 mV | -0.822 mV |
+| code 1008 | -0.558 mV | -0.479 mV | -0.627 mV | -0.622 mV |
+
+A firing before the bisected one lifts the trip point by 0.005 to 0.08 mV, and at level 16 it
+brings the bench above the -0.503 mV at which the converter kept bit 4. The rows stay unmet
+either way, and the shift is small beside the comparator's noise of 0.14 mV rms, so whether a
+bench in the converter's rhythm gives the model the transistors' codes at every corner is not
+known yet.
+
 ## Where a whole-converter run spends its time
 
 ngspice's own accounting of run 0 at typ (the deck of 276c7c8, one thread, 74 us, 34305 time
