@@ -275,7 +275,10 @@ The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run
 reviews R7 and R25. It took 60 min 6 s, over the aim of 30 minutes: the build and make test
 3.6 min, signoff's spec check 52.0 min, set by adc_levels, and the faults 252 s. The earlier
 runs took 42 min 27 s (8828993, before the in-situ benches), 68 min 17 s (798d3ed) and
-65 min 39 s (the landing run of 276c7c8).
+65 min 39 s (the landing run of 276c7c8). A second run on a fresh clone of aa2d6f8, which
+changes only documents, comments and the wording of signoff/pending against 45903b0, printed the
+same figures in 78 min 58 s (spec check 68.7 min, faults 286 s, exit 0): the same work took 30%
+longer on this machine from one run to the next.
 
 Run times in the same CI run, wall clock from each run's deck (or command) to the end of its
 log, with 8 cores shared by all benches (each ngspice run on one thread). adc_levels runs four
