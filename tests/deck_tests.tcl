@@ -1,4 +1,17 @@
 # shared by the known-answer tests that run copies of a deck through signoff sim at typ
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {error} {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+# a test's own folder for its decks and configuration
+proc work_folder {name} {
+    set folder [file join build tests $name]
+    file mkdir $folder
+    return $folder
+}
 
 proc slurp {path} {
     set channel [open $path]
@@ -43,4 +56,14 @@ proc simulate {config groups} {
 
 proc near {value expected tolerance} {
     expr {$value ne "" && abs($value - $expected) < $tolerance}
+}
+
+# print what each run said, then end with the tests' verdict
+proc finish {printed} {
+    dict for {bench text} $printed {
+        puts "$bench: [string trim $text]"
+    }
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    exit [expr {$failed > 0}]
 }

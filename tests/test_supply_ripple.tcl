@@ -1,15 +1,7 @@
 # known answers for supply_ripple's arithmetic: its analyses and figures after a stand-in whose
 # vdac and top plate follow vdd through known transfers
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {error} {*}$argv
-
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-set work build/tests/supply_ripple
-file mkdir $work
-
-source [file join $root tests deck_tests.tcl]
+source [file join [file dirname [info script]] deck_tests.tcl]
+set work [work_folder supply_ripple]
 
 set deck [slurp benches/supply_ripple.sp]
 set standin [slurp tests/cases/supply_ripple_standin.sp]
@@ -71,9 +63,4 @@ test no-hold {a deck without the hold node leaves no figure of top less hold} -b
     list [figure psrr_top_600k_db $text] [figure ripple_error_mv $text] [figure ripple_limit_mv $text]
 } -result {{} {} {}}
 
-dict for {bench text} $printed {
-    puts "$bench: [string trim $text]"
-}
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-exit [expr {$failed > 0}]
+finish $printed

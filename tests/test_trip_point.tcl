@@ -1,15 +1,7 @@
 # known answers for the trip-point deck: its search on a behavioural stand-in with planted trip
 # points, and copies of the real deck with a source in series with the comparator's hold input
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {error} {*}$argv
-
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-set work build/tests/trip_point
-file mkdir $work
-
-source [file join $root tests deck_tests.tcl]
+source [file join [file dirname [info script]] deck_tests.tcl]
+set work [work_folder trip_point]
 
 set deck [slurp benches/trip_point.sp]
 set standin [slurp tests/cases/trip_point_standin.sp]
@@ -105,9 +97,4 @@ test reader-garbled {a garbled or missing figure reads as none} -body {
         [figure trip16_mv "trip_point typ: trip511_mv=0.1"]
 } -result {{} {} {}}
 
-dict for {bench text} $printed {
-    puts "$bench: [string trim $text]"
-}
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-exit [expr {$failed > 0}]
+finish $printed
