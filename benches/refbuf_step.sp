@@ -112,7 +112,8 @@ save vdac vtap vmid top
 let tc = 1/600k
 
 * normal frames
-tran 20n 40.2u 0 100n
+* vdac rings for about 1 us after a heavy transition, and longer steps damp the ringing
+tran 20n 40.2u 0 20n
 let t_msb = 14*tc + 1.2u
 let t_heavy = 15*tc + 0.1u + 1.2u
 meas tran v_msb find v(vdac) at=$&t_msb
@@ -132,7 +133,7 @@ end
 alterparam hold1 = 4u
 alterparam hold2 = 4u
 reset
-tran 20n 34.72u 0 100n
+tran 20n 34.72u 0 20n
 let t_final_msb = 15*tc + 4u
 let t_final_heavy = 16*tc + 8u
 meas tran final_msb find v(vdac) at=$&t_final_msb

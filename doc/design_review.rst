@@ -342,3 +342,11 @@ single-device runs.
      - Dropped; indirect compensation was tried instead (R20).
      - refbuf_loop and supply_ripple
      - yes
+   * - R27
+     - refbuf_step let ngspice take 100 ns steps, which damped vdac's ringing after the heavy
+       transitions.
+     - settling figures too low
+     - Largest step 20 ns in refbuf_step and model_refbuf_step. buffer_settling_worst is unmet
+       at slow_cold.
+     - refbuf_step at every corner
+     - yes

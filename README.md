@@ -56,7 +56,8 @@ SIGNOFF OPEN and SIGNOFF PASS, exit 0, 60 min 6 s). That commit runs the whole c
 shunts of 1e15 Ohm in place of 1e12 Ohm (design notes, section "Shunts on the DAC's inner nodes
 drained the top plate"); the whole-converter figures of earlier runs (8828993, 798d3ed and the
 landing run of 276c7c8, which passed in 65 min 39 s) carry a loss of charge from the top plate
-through those shunts and are not used here. The source column
+through those shunts and are not used here. The two refbuf_step rows come from `signoff sim` of
+refbuf_step at each corner on 2026-12-27, with the deck's largest time step at 20 ns. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
@@ -68,12 +69,12 @@ own are the project's, beside the specification's. Mismatch rows take fixed seed
 | Row | Bench figure | Limit | Source | typ | slow_cold | fast_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | buffer_phase_margin | refbuf_loop.phase_margin_deg | >= 55 deg | extracted refbuf | 73.3 | 78.7 | 69.2 | met |
-| buffer_settling | refbuf_step.error_mv | <= 0.4 mV | extracted refbuf | 0.0362 | 0.0862 | 0.0104 | met |
+| buffer_settling | refbuf_step.error_mv | <= 0.4 mV | extracted refbuf | 0.0467 | 0.1654 | 0.0384 | met |
 | dc_levels_typical | adc_levels.worst_error_lsb | <= 2 LSB | extracted refbuf | 0.105 |  |  | met |
 | dc_levels_corners | adc_levels.worst_error_lsb | <= 4 LSB | extracted refbuf | 0.105 | 0.117 | 0.999 | met |
 | dc_levels_ascending | adc_levels.descents | <= 0 codes | extracted refbuf | 0 | 0 | 0 | met |
 | power | adc_levels.power_uw | <= 20 uW | extracted refbuf | 11.52 |  |  | met |
-| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB | model against extracted refbuf | 0 | 0 | 1 | met |
+| model_agreement | adc_levels.model_difference_lsb | <= 1 LSB | model against extracted refbuf | 0 | 0 | 1 | met at the eight levels 16 to 1008; near full scale at fast_hot the model reads more than one code above the transistors, so the row is not met there |
 | comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | schematic | 0.178 | 0.128 | 0.229 | met (stretch) |
 | trim_full_scale | trim.fs_error_after_lsb | <= 1.5 LSB | model | worst 0.703 of 30 samples (0.016 to 0.703) |  |  | met |
 | trim_full_scale_before | trim.fs_error_before_lsb | printed | model | 0.156 to 6.44 over 30 samples |  |  | printed |
@@ -91,7 +92,7 @@ own are the project's, beside the specification's. Mismatch rows take fixed seed
 | refbuf_startup (own) | refbuf_startup.startup_us | <= 20 us | extracted refbuf | 14.9 | 18.3 | 13.4 | met |
 | buffer_offset_sigma (own) | refbuf_offset.buffer_offset_mv | <= 1.5 mV | extracted refbuf | sigma 0.913 (mean 0.0633, 20 samples) |  |  | met |
 | ladder_tap_sigma (own) | ladder_tap.ladder_tap_mv | <= 1.0 mV | extracted refbuf | sigma 0.168 (mean 0.0047, 20 samples) |  |  | met |
-| buffer_settling_worst (own) | refbuf_step.error_worst_mv | <= 0.4 mV | extracted refbuf | 0.0628 | 0.377 | 0.0594 | met |
+| buffer_settling_worst (own) | refbuf_step.error_worst_mv | <= 0.4 mV | extracted refbuf | 0.1718 | 0.5153 | 0.0386 | unmet at slow_cold, open (pending) |
 | nulling_tracking (own) | refbuf_loop.rz_gm6_ratio | 0.5 to 2 | extracted refbuf | 0.678 | 0.832 | 0.578 | met |
 | replica_headroom (own) | refbuf_loop.replica_headroom_mv | >= 100 mV | extracted refbuf | 304.4 | 244.8 | 372.7 | met |
 | comparator_offset (own) | comparator_noise.offset_mv | <= 0.39 mV | schematic | 0.0502 | 0.0168 | 0.05 | met |

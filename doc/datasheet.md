@@ -65,8 +65,9 @@ temperature.
    the lower word is taken.
 
 tools/trim.tcl is this procedure (trim::pick), with its known-answer tests in
-tests/test_trim.tcl. A word whose last transition lies outside the ramp, a code list that is
-longer or shorter than the ramp, or a code that is not an integer stops the procedure.
+tests/test_trim.tcl. A code list that is longer or shorter than the ramp, or a code that is not
+an integer, stops the procedure. A word whose last transition lies outside the ramp is placed at
+the ramp's end, and the procedure stops only if that word is the one picked.
 
 ## Characteristics
 
@@ -78,8 +79,9 @@ buffer's extracted core and the other blocks as schematics (extracted), a block 
 (schematic), or the real-number model with its parameters from such block runs at the same
 corner (model). Noise figures are estimates from .noise. CI 45903b0 is the CI run of commit
 45903b0 on 2026-12-26, the first that runs the whole converter with the shunts mended (the README
-says why); sweeps is `make model-sweeps` on the sources of dcc7db6. Each row names
-the row of the project's limits that judges it.
+says why). Sweeps is `make model-sweeps` on the sources of dcc7db6, and sim is `signoff sim` of
+the bench at each corner on 2026-12-27, with refbuf_step's largest time step at 20 ns. Each row
+names the row of the project's limits that judges it.
 
 | Parameter | Row | Limit | Source | typ | Worst corner | Run |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -92,7 +94,7 @@ the row of the project's limits that judges it.
 | SNDR, 159 Hz to 24.5 kHz | | | model | 59.60 to 59.86 dB | 58.81 dB at 24.5 kHz, fast_hot | sweeps |
 | DNL, 10 mismatch seeds | | | model | within -0.25 to 0.25 LSB, no missing code | | sweeps |
 | INL, 10 mismatch seeds | | | model | within -0.23 to 0.22 LSB | | sweeps |
-| Model against transistors, eight levels | model_agreement | <= 1 LSB | model and extracted | 0 LSB | 1 LSB, fast_hot | CI 45903b0, adc_levels |
+| Model against transistors, eight levels | model_agreement | <= 1 LSB, met at the eight levels 16 to 1008; near full scale at fast_hot the model reads more than one code above the transistors, so the row is not met there | model and extracted | 0 LSB | 1 LSB, fast_hot | CI 45903b0, adc_levels |
 | Full-scale error after trim, 30 seeds | trim_full_scale | <= 1.5 LSB | model | 0.02 to 0.70 LSB | | CI 45903b0, trim |
 | Full-scale error at word 16, 30 seeds | trim_full_scale_before | printed | model | 0.16 to 6.44 LSB | | CI 45903b0, trim |
 | Trim step, adjacent words | trim_steps, trim_steps_largest | 0.77 to 1.29 mV | extracted | 1.029 to 1.032 mV | 1.029 to 1.035 mV | CI 45903b0, trim_steps |
@@ -101,8 +103,8 @@ the row of the project's limits that judges it.
 | Comparator decision, 0.08 mV overdrive | comparator_decision | <= 100 ns | schematic | 15.4 ns | 34.4 ns, slow_cold | CI 45903b0, comparator_noise |
 | Reference noise on vdac, rms | reference_noise | <= 0.10 LSB, unmet | extracted | 0.126 LSB | 0.142 LSB, fast_hot | CI 45903b0, refbuf_noise |
 | Buffer phase margin, whole DAC on vdac | buffer_phase_margin | >= 55 deg | extracted | 73.3 deg | 69.2 deg, fast_hot | CI 45903b0, refbuf_loop |
-| Buffer settling, 1.2 us after the MSB transition | buffer_settling | <= 0.4 mV | extracted | 0.036 mV | 0.086 mV, slow_cold | CI 45903b0, refbuf_step |
-| Buffer settling, heaviest transition | buffer_settling_worst | <= 0.4 mV | extracted | 0.063 mV | 0.377 mV, slow_cold | CI 45903b0, refbuf_step |
+| Buffer settling, 1.2 us after the MSB transition | buffer_settling | <= 0.4 mV | extracted | 0.047 mV | 0.165 mV, slow_cold | sim, refbuf_step |
+| Buffer settling, heaviest transition | buffer_settling_worst | <= 0.4 mV, unmet | extracted | 0.172 mV | 0.515 mV, slow_cold | sim, refbuf_step |
 | Buffer start-up from 0 V | refbuf_startup | <= 20 us | extracted | 14.9 us | 18.3 us, slow_cold | CI 45903b0, refbuf_startup |
 | Buffer offset, one sigma, 20 seeds | buffer_offset_sigma | <= 1.5 mV | extracted | 0.91 mV | | CI 45903b0, refbuf_offset |
 | Input delay, signal-dependent part | tracking_delay_spread | <= 10 ns | schematic | 0.34 ns | 3.72 ns, slow_cold | CI 45903b0, tracking |
@@ -144,10 +146,11 @@ must stay below 0.3 mV for the error of top less hold to stay under 0.25 LSB at 
 The comparator's trip point in the converter, after sampling and with the plates in a code's
 state, lies 0.38 to 0.56 mV below its trip point with its inputs held still at typ and 0.53 to
 0.87 mV below at fast_hot, and depends on the code. At typ and slow_cold every level reads the
-code of its centre; at fast_hot every level reads one code low, an offset of about -1 LSB that
-the full-scale trim does not remove. At 85 C near full scale the top-plate switch leaks about
-0.56 mV onto the top plate over a conversion, a gain error that the trim at 27 C does not
-follow. The reference noise on vdac is 0.109 to 0.142 LSB rms against the project's budget of
-0.10 LSB; the model carries it, and the SNDR rows hold with it. The model decides at the
-comparator's offset with its inputs held still, so at fast_hot it reads one code above the
-transistors. There is no power-down mode and no bootstrapped input switch.
+code of its centre. At fast_hot every level reads one code low, and near full scale, where the
+top-plate leakage adds, more than one. The full-scale trim does not remove this offset. At 85 C
+near full scale the top-plate switch leaks about 0.56 mV onto the top plate over a conversion,
+a gain error that the trim at 27 C does not follow. The reference noise on vdac is 0.109 to
+0.142 LSB rms against the project's budget of 0.10 LSB. The model carries it, and the SNDR rows
+hold with it. The model decides at the comparator's offset with its inputs held still and
+carries no top-plate leakage, so at fast_hot it reads the code of the input's centre where the
+transistors read lower. There is no power-down mode and no bootstrapped input switch.
