@@ -50,14 +50,12 @@ block runs at the same corner. The macro's reference manual is doc/datasheet.md.
 
 ## Results
 
-Figures come from the CI run of commit 45903b0 on 2026-12-26 (`.ci/run` on a fresh clone with an
+Figures come from the CI run of commit 2a005d6 on 2026-12-27 (`.ci/run` on a fresh clone with an
 empty HOME, `signoff run` on signoff/conifer_adc.toml and signoff/refbuf.toml with `-j 8`;
-SIGNOFF OPEN and SIGNOFF PASS, exit 0, 60 min 6 s). That commit runs the whole converter with
-shunts of 1e15 Ohm in place of 1e12 Ohm (design notes, section "Shunts on the DAC's inner nodes
-drained the top plate"); the whole-converter figures of earlier runs (8828993, 798d3ed and the
-landing run of 276c7c8, which passed in 65 min 39 s) carry a loss of charge from the top plate
-through those shunts and are not used here. The two refbuf_step rows come from `signoff sim` of
-refbuf_step at each corner on 2026-12-27, with the deck's largest time step at 20 ns. The source column
+SIGNOFF OPEN and SIGNOFF PASS, exit 0, 46 min 39 s). The whole converter runs with shunts of
+1e15 Ohm in place of 1e12 Ohm (design notes, section "Shunts on the DAC's inner nodes drained the
+top plate"), and refbuf_step and model_refbuf_step take time steps of at most 20 ns, which
+resolve vdac's ringing after the heavy transitions. The source column
 says whether a figure comes from the schematic (the SPICE netlists of this repository with
 estimated wire loads), from a bench that simulates the drawn refbuf core from its extracted
 netlist with the other blocks as schematics (extracted refbuf), or from the model with its
@@ -78,8 +76,8 @@ own are the project's, beside the specification's. Mismatch rows take fixed seed
 | comparator_noise_stretch | comparator_noise.noise_lsb | <= 0.25 LSB | schematic | 0.178 | 0.128 | 0.229 | met (stretch) |
 | trim_full_scale | trim.fs_error_after_lsb | <= 1.5 LSB | model | worst 0.703 of 30 samples (0.016 to 0.703) |  |  | met |
 | trim_full_scale_before | trim.fs_error_before_lsb | printed | model | 0.156 to 6.44 over 30 samples |  |  | printed |
-| sndr_worst_corner | model_sine.sndr_db | >= 56 dB | model | 59.86 | 60.48 | 59.01 | met |
-| sndr_typical_stretch | model_sine.sndr_db | >= 59 dB | model | 59.86 |  |  | met (stretch) |
+| sndr_worst_corner | model_sine.sndr_db | >= 56 dB | model | 59.84 | 60.46 | 59.01 | met |
+| sndr_typical_stretch | model_sine.sndr_db | >= 59 dB | model | 59.84 |  |  | met (stretch) |
 | logic_bench | logic_bench.failures | <= 0 failures | RTL around the model, Icarus | 0 |  |  | met |
 | logic_reset | logic_bench.reset_unknowns | <= 0 outputs | RTL, Icarus | 0 |  |  | met |
 | logic_setup_slack | logic_flow.setup_slack_ns | >= 0 ns | routed logic, OpenSTA | 0.415 (slow Liberty; fast 0.765) |  |  | met |
@@ -174,12 +172,12 @@ section "Model with the trip points, after the shunts").
 | buffer offset, vdac less vtap (mV) | -0.202 | -0.321 | -0.102 |
 | c9 (pF) | 3.236 | 3.542 | 2.929 |
 | c0 and the dummy (fF) | 6.32 | 6.92 | 5.72 |
-| ctop (pF) | 6.795 | 7.408 | 6.182 |
+| ctop (pF) | 6.793 | 7.403 | 6.180 |
 | chold (pF) | 6.794 | 7.465 | 6.122 |
 | comparator offset, top less hold (uV) | -19.5 | -19.5 | -58.6 |
 | comparator noise (uV rms) | 136.9 | 96.5 | 173.3 |
 | reference noise on vdac (uV rms) | 98.1 | 85.4 | 111.2 |
-| residue (uV) | -63 | -377 | +59 |
+| residue (uV) | -172 | -515 | -39 |
 | tracking delay over 0 to 0.8 V (ns) | 6.79 to 7.13 | 7.32 to 11.04 | 6.27 to 6.41 |
 
 model_sine converts a -0.5 dBFS sine of 401 cycles in 4096 samples at 50 kS/s (4.9 kHz) and
@@ -210,9 +208,10 @@ chosen word and at word 16 on a ramp in 1/64 LSB steps.
 
 Over the 30 samples of the CI run the error before trim, at word 16, ran from 0.16 to 6.44 LSB,
 and after trim from 0.02 to 0.70 LSB, with words 12 to 21 chosen. Samples 1, 15 and 30, the
-ones read, spent 61 to 76 CPU-seconds in their block runs (from the times that each run folder
-keeps) and a few seconds in the model, against a budget of 1.5 CPU-minutes a sample. Corners keep the word chosen at typical; the corner
-benches run at word 16.
+ones read, spent 75 to 94 CPU-seconds in their block runs (from the times that each run folder
+keeps) and 3.6 to 6.8 s of wall time in the model, against a budget of 1.5 CPU-minutes a sample,
+which samples 1 and 30 exceed. Corners keep the word chosen at typical. The corner benches run at
+word 16.
 
 ## SAR logic
 
@@ -268,58 +267,56 @@ Five planted faults run in CI, each a patch applied to a copy:
 | --- | --- | --- | --- |
 | tests/faults/refbuf_nulling_gate.patch | M8's gate wired to d2 in the schematic and the layout alike | nulling_tracking on the extracted buffer | rz_gm6_ratio 68000 to 197000 against 0.5 to 2 |
 | tests/faults/refbuf_layout_shared_well.patch | M8 and M10 drawn in the vdd n-well | LVS in the analog configuration | caught |
-| tests/faults/bit_switch_width.patch | the vin gate of every bit switch at the kit's minimum width, not scaled with its plate | sndr_worst_corner on model_sine | 35.51 dB at slow_cold (58.48 at typ, 58.87 at fast_hot) |
+| tests/faults/bit_switch_width.patch | the vin gate of every bit switch at the kit's minimum width, not scaled with its plate | sndr_worst_corner on model_sine | 35.51 dB at slow_cold (58.46 at typ, 58.85 at fast_hot) |
 | tests/faults/sar_logic_firing_edge.patch | the SAR registers clocked by cmp_clk in place of rdy | logic_bench | 46462 failures |
-| tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | 48.38 dB at typ, 48.41 at slow_cold, 48.45 at fast_hot |
+| tests/faults/dac_unit_count.patch | the dac generator's unit loop starting at 1 | sndr_worst_corner on model_sine | 48.38 dB at typ, 48.42 at slow_cold, 48.45 at fast_hot |
 
 The CI run above, which ran every fault with `-j 8` on 8 cores, is the timed run of design
-reviews R7 and R25. It took 60 min 6 s, over the aim of 30 minutes: the build and make test
-3.6 min, signoff's spec check 52.0 min, set by adc_levels, and the faults 252 s. The earlier
-runs took 42 min 27 s (8828993, before the in-situ benches), 68 min 17 s (798d3ed) and
-65 min 39 s (the landing run of 276c7c8). A second run on a fresh clone of aa2d6f8, which
-changes only documents, comments and the wording of signoff/pending against 45903b0, printed the
-same figures in 78 min 58 s (spec check 68.7 min, faults 286 s, exit 0): the same work took 30%
-longer on this machine from one run to the next.
+reviews R7 and R25. It took 46 min 39 s, over the aim of 30 minutes: the build and make test
+3.3 min, signoff's spec check 40.5 min, set by adc_levels, and the faults 165 s. The earlier
+runs took 42 min 27 s (8828993, before the in-situ benches), 68 min 17 s (798d3ed), 65 min 39 s
+(the landing run of 276c7c8), 60 min 6 s (45903b0) and 78 min 58 s (aa2d6f8, the same work as
+45903b0), so the same work can take 30% longer on this machine from one run to the next.
 
 Run times in the same CI run, wall clock from each run's deck (or command) to the end of its
 log, with 8 cores shared by all benches (each ngspice run on one thread). adc_levels runs four
 whole-converter runs, the model's block runs (three at a time) and the trip-point deck in
-parallel, then at typ the kit-cell logic, so during its first 43 minutes the CI run had about
-twenty runs on its 8 cores and a load average near 20. Mismatch benches give the span of their
-samples and the sum over them.
+parallel, then at typ the kit-cell logic, so during its first 33 minutes the CI run had about
+twenty runs on its 8 cores, and the load average read 24 and 16 at two points in that time.
+Mismatch benches give the span of their samples and the sum over them.
 
 | Bench | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| refbuf_loop | 25 s | 44 s | 12 s |
-| refbuf_step | 383 s | 373 s | 403 s |
-| refbuf_startup | 31 s | 37 s | 36 s |
-| trim_steps | 135 s | 182 s | 79 s |
-| refbuf_noise | 15 s | 25 s | 7 s |
-| top_plate | 315 s | 315 s | 304 s |
-| comparator_noise | 419 s | 464 s | 327 s |
-| tracking | 13 s | 13 s | 13 s |
-| hold_match | 24 s | 28 s | 13 s |
-| logic_spice | 339 s | 376 s | 349 s |
-| supply_ripple | 55 s | 57 s | 52 s |
-| adc_levels | 48.7 min | 43.8 min | 42.4 min |
-| trip-point deck, inside adc_levels | 35.3 min | 42.8 min | 34.3 min |
-| model_sine | 282 s | 312 s | 230 s |
-| comparator_offset, 20 samples | 101 s (617 s summed) | | |
-| refbuf_offset, 20 samples | 54 s (143 s summed) | | |
-| ladder_tap, 20 samples | 4 s (10 s summed) | | |
-| trim, 30 samples | 2099 s (9163 s summed) | | |
-| logic_bench | 8 s | | |
-| logic_flow | 179 s | | |
+| refbuf_loop | 23 s | 51 s | 17 s |
+| refbuf_step | 437 s | 441 s | 455 s |
+| refbuf_startup | 15 s | 18 s | 14 s |
+| trim_steps | 56 s | 83 s | 32 s |
+| refbuf_noise | 7 s | 11 s | 4 s |
+| top_plate | 228 s | 245 s | 227 s |
+| comparator_noise | 396 s | 406 s | 256 s |
+| tracking | 8 s | 7 s | 8 s |
+| hold_match | 16 s | 19 s | 8 s |
+| logic_spice | 269 s | 276 s | 263 s |
+| supply_ripple | 48 s | 43 s | 41 s |
+| adc_levels | 37.7 min | 34.4 min | 33.3 min |
+| trip-point deck, inside adc_levels | 28.3 min | 33.7 min | 27.0 min |
+| model_sine | 236 s | 230 s | 196 s |
+| comparator_offset, 20 samples | 70 s (428 s summed) | | |
+| refbuf_offset, 20 samples | 20 s (81 s summed) | | |
+| ladder_tap, 20 samples | 4 s (9 s summed) | | |
+| trim, 30 samples | 1589 s (6883 s summed) | | |
+| logic_bench | 9 s | | |
+| logic_flow | 165 s | | |
 
-adc_levels' whole-converter runs and kit-cell logic run used 176.5, 172.5 and 167.3 CPU-minutes
+adc_levels' whole-converter runs and kit-cell logic run used 137.2, 135.7 and 130.5 CPU-minutes
 of ngspice analysis at typ, slow_cold and fast_hot under that load, where the same runs at typ
 took 70 to 74 CPU-minutes on a machine running little else (signoff sim, 17.7 and 22.4 min of
-wall time); the kit-cell logic took 6.0 min after run 0 ended. The trip-point deck, which ran as
-its own bench in 798d3ed and started there only after 37 minutes, now runs beside the
-whole-converter runs and ends before them, and the spec check ends 6 min sooner than in 798d3ed.
+wall time). The kit-cell logic took 4.3 min after run 0 ended. The trip-point deck runs beside
+the whole-converter runs and ended before each of them.
 A whole-converter run spends about 80% of its analysis evaluating its transistors (design notes,
 section "Where a whole-converter run spends its time"). The 30-minute aim is missed and is listed
-in signoff/pending. Single-thread times of the benches on an idle machine were not recorded; the
+in signoff/pending. Single-thread times of the benches on an idle machine were not recorded,
+except refbuf_step's (2.2 to 2.4 min a corner by signoff sim on 2026-12-27); the
 design notes give the times that were measured on one thread while the benches were designed.
 
 ## Running

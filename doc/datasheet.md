@@ -77,43 +77,41 @@ says otherwise. The worst corner column gives the corner farthest toward the lim
 column says what each figure comes from: the whole converter or a block on transistors with the
 buffer's extracted core and the other blocks as schematics (extracted), a block schematic alone
 (schematic), or the real-number model with its parameters from such block runs at the same
-corner (model). Noise figures are estimates from .noise. CI 45903b0 is the CI run of commit
-45903b0 on 2026-12-26, the first that runs the whole converter with the shunts mended (the README
-says why). Sweeps is `make model-sweeps` on the sources of dcc7db6, and sim is `signoff sim` of
-the bench at each corner on 2026-12-27, with refbuf_step's largest time step at 20 ns. Each row
+corner (model). Noise figures are estimates from .noise. CI 2a005d6 is the CI run of commit
+2a005d6 on 2026-12-27, and sweeps is `make model-sweeps` on the sources of dcc7db6. Each row
 names the row of the project's limits that judges it.
 
 | Parameter | Row | Limit | Source | typ | Worst corner | Run |
 | --- | --- | --- | --- | --- | --- | --- |
 | Resolution | | 10 bits | design | 10 | | |
 | Conversion rate | | 50 kS/s | design | 50 kS/s, 12 clocks of 600 kHz | | |
-| Error at eight DC levels | dc_levels_typical, dc_levels_corners | <= 2 LSB at typ, <= 4 LSB at every corner | extracted | 0.11 LSB | 1.00 LSB, fast_hot | CI 45903b0, adc_levels |
-| Codes that fail to ascend | dc_levels_ascending | 0 | extracted | 0 | 0 | CI 45903b0, adc_levels |
-| Power, supply and reference | power | <= 20 uW at typ | extracted, with the kit-cell logic | 11.52 uW (10.60 analog, 0.92 logic) | | CI 45903b0, adc_levels |
-| SNDR, 4.9 kHz at -0.5 dBFS | sndr_worst_corner, sndr_typical_stretch | >= 56 dB at every corner, 59 dB at typ (stretch) | model | 59.86 dB (ENOB 9.65) | 59.01 dB (ENOB 9.51), fast_hot | CI 45903b0, model_sine |
+| Error at eight DC levels | dc_levels_typical, dc_levels_corners | <= 2 LSB at typ, <= 4 LSB at every corner | extracted | 0.11 LSB | 1.00 LSB, fast_hot | CI 2a005d6, adc_levels |
+| Codes that fail to ascend | dc_levels_ascending | 0 | extracted | 0 | 0 | CI 2a005d6, adc_levels |
+| Power, supply and reference | power | <= 20 uW at typ | extracted, with the kit-cell logic | 11.52 uW (10.60 analog, 0.92 logic) | | CI 2a005d6, adc_levels |
+| SNDR, 4.9 kHz at -0.5 dBFS | sndr_worst_corner, sndr_typical_stretch | >= 56 dB at every corner, 59 dB at typ (stretch) | model | 59.84 dB (ENOB 9.65) | 59.01 dB (ENOB 9.51), fast_hot | CI 2a005d6, model_sine |
 | SNDR, 159 Hz to 24.5 kHz | | | model | 59.60 to 59.86 dB | 58.81 dB at 24.5 kHz, fast_hot | sweeps |
 | DNL, 10 mismatch seeds | | | model | within -0.25 to 0.25 LSB, no missing code | | sweeps |
 | INL, 10 mismatch seeds | | | model | within -0.23 to 0.22 LSB | | sweeps |
-| Model against transistors, eight levels | model_agreement | <= 1 LSB, met at the eight levels 16 to 1008; near full scale at fast_hot the model reads more than one code above the transistors, so the row is not met there | model and extracted | 0 LSB | 1 LSB, fast_hot | CI 45903b0, adc_levels |
-| Full-scale error after trim, 30 seeds | trim_full_scale | <= 1.5 LSB | model | 0.02 to 0.70 LSB | | CI 45903b0, trim |
-| Full-scale error at word 16, 30 seeds | trim_full_scale_before | printed | model | 0.16 to 6.44 LSB | | CI 45903b0, trim |
-| Trim step, adjacent words | trim_steps, trim_steps_largest | 0.77 to 1.29 mV | extracted | 1.029 to 1.032 mV | 1.029 to 1.035 mV | CI 45903b0, trim_steps |
-| Comparator input noise, rms | comparator_noise_stretch | <= 0.25 LSB (stretch) | schematic | 0.178 LSB | 0.229 LSB, fast_hot | CI 45903b0, comparator_noise |
-| Comparator offset, one sigma, 20 seeds | comparator_offset_sigma | <= 2.0 mV | schematic | 1.94 mV | | CI 45903b0, comparator_offset |
-| Comparator decision, 0.08 mV overdrive | comparator_decision | <= 100 ns | schematic | 15.4 ns | 34.4 ns, slow_cold | CI 45903b0, comparator_noise |
-| Reference noise on vdac, rms | reference_noise | <= 0.10 LSB, unmet | extracted | 0.126 LSB | 0.142 LSB, fast_hot | CI 45903b0, refbuf_noise |
-| Buffer phase margin, whole DAC on vdac | buffer_phase_margin | >= 55 deg | extracted | 73.3 deg | 69.2 deg, fast_hot | CI 45903b0, refbuf_loop |
-| Buffer settling, 1.2 us after the MSB transition | buffer_settling | <= 0.4 mV | extracted | 0.047 mV | 0.165 mV, slow_cold | sim, refbuf_step |
-| Buffer settling, heaviest transition | buffer_settling_worst | <= 0.4 mV, unmet | extracted | 0.172 mV | 0.515 mV, slow_cold | sim, refbuf_step |
-| Buffer start-up from 0 V | refbuf_startup | <= 20 us | extracted | 14.9 us | 18.3 us, slow_cold | CI 45903b0, refbuf_startup |
-| Buffer offset, one sigma, 20 seeds | buffer_offset_sigma | <= 1.5 mV | extracted | 0.91 mV | | CI 45903b0, refbuf_offset |
-| Input delay, signal-dependent part | tracking_delay_spread | <= 10 ns | schematic | 0.34 ns | 3.72 ns, slow_cold | CI 45903b0, tracking |
-| Supply rejection, vdd to vdac, 600 kHz / 1.2 MHz | supply_rejection | >= 20 dB, unmet | extracted | 5.13 / 2.69 dB | 4.12 / 2.12 dB, fast_hot | CI 45903b0, supply_ripple |
-| 600 kHz ripple on vdd for 0.25 LSB of error | | | extracted | 0.375 mV | 0.336 mV, fast_hot | CI 45903b0, supply_ripple |
-| In-situ comparator trip point, states of codes 16 to 1008 | trip_point_worst | within 0.2 mV, unmet | extracted | -0.38 to -0.56 mV | -0.53 to -0.87 mV, fast_hot | CI 45903b0, adc_levels |
-| Leakage drift of the top plate over a conversion | top_plate_drift | <= 0.078 mV, unmet | extracted | 0.008 mV | 0.555 mV, fast_hot | CI 45903b0, top_plate |
-| Logic setup slack, 5% derate | logic_setup_slack | >= 0 ns | routed logic | 0.415 ns, slow Liberty | | CI 45903b0, logic_flow |
-| Logic hold slack, 5% derate | logic_hold_slack | >= 0 ns | routed logic | 0.120 ns, fast Liberty | | CI 45903b0, logic_flow |
+| Model against transistors, eight levels | model_agreement | <= 1 LSB, met at the eight levels 16 to 1008; near full scale at fast_hot the model reads more than one code above the transistors, so the row is not met there | model and extracted | 0 LSB | 1 LSB, fast_hot | CI 2a005d6, adc_levels |
+| Full-scale error after trim, 30 seeds | trim_full_scale | <= 1.5 LSB | model | 0.02 to 0.70 LSB | | CI 2a005d6, trim |
+| Full-scale error at word 16, 30 seeds | trim_full_scale_before | printed | model | 0.16 to 6.44 LSB | | CI 2a005d6, trim |
+| Trim step, adjacent words | trim_steps, trim_steps_largest | 0.77 to 1.29 mV | extracted | 1.029 to 1.032 mV | 1.029 to 1.035 mV | CI 2a005d6, trim_steps |
+| Comparator input noise, rms | comparator_noise_stretch | <= 0.25 LSB (stretch) | schematic | 0.178 LSB | 0.229 LSB, fast_hot | CI 2a005d6, comparator_noise |
+| Comparator offset, one sigma, 20 seeds | comparator_offset_sigma | <= 2.0 mV | schematic | 1.94 mV | | CI 2a005d6, comparator_offset |
+| Comparator decision, 0.08 mV overdrive | comparator_decision | <= 100 ns | schematic | 15.4 ns | 34.4 ns, slow_cold | CI 2a005d6, comparator_noise |
+| Reference noise on vdac, rms | reference_noise | <= 0.10 LSB, unmet | extracted | 0.126 LSB | 0.142 LSB, fast_hot | CI 2a005d6, refbuf_noise |
+| Buffer phase margin, whole DAC on vdac | buffer_phase_margin | >= 55 deg | extracted | 73.3 deg | 69.2 deg, fast_hot | CI 2a005d6, refbuf_loop |
+| Buffer settling, 1.2 us after the MSB transition | buffer_settling | <= 0.4 mV | extracted | 0.047 mV | 0.165 mV, slow_cold | CI 2a005d6, refbuf_step |
+| Buffer settling, heaviest transition | buffer_settling_worst | <= 0.4 mV, unmet | extracted | 0.172 mV | 0.515 mV, slow_cold | CI 2a005d6, refbuf_step |
+| Buffer start-up from 0 V | refbuf_startup | <= 20 us | extracted | 14.9 us | 18.3 us, slow_cold | CI 2a005d6, refbuf_startup |
+| Buffer offset, one sigma, 20 seeds | buffer_offset_sigma | <= 1.5 mV | extracted | 0.91 mV | | CI 2a005d6, refbuf_offset |
+| Input delay, signal-dependent part | tracking_delay_spread | <= 10 ns | schematic | 0.34 ns | 3.72 ns, slow_cold | CI 2a005d6, tracking |
+| Supply rejection, vdd to vdac, 600 kHz / 1.2 MHz | supply_rejection | >= 20 dB, unmet | extracted | 5.13 / 2.69 dB | 4.12 / 2.12 dB, fast_hot | CI 2a005d6, supply_ripple |
+| 600 kHz ripple on vdd for 0.25 LSB of error | | | extracted | 0.375 mV | 0.336 mV, fast_hot | CI 2a005d6, supply_ripple |
+| In-situ comparator trip point, states of codes 16 to 1008 | trip_point_worst | within 0.2 mV, unmet | extracted | -0.38 to -0.56 mV | -0.53 to -0.87 mV, fast_hot | CI 2a005d6, adc_levels |
+| Leakage drift of the top plate over a conversion | top_plate_drift | <= 0.078 mV, unmet | extracted | 0.008 mV | 0.555 mV, fast_hot | CI 2a005d6, top_plate |
+| Logic setup slack, 5% derate | logic_setup_slack | >= 0 ns | routed logic | 0.415 ns, slow Liberty | | CI 2a005d6, logic_flow |
+| Logic hold slack, 5% derate | logic_hold_slack | >= 0 ns | routed logic | 0.120 ns, fast Liberty | | CI 2a005d6, logic_flow |
 
 ## Curves
 
