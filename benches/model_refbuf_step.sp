@@ -7,8 +7,8 @@ save vdac
 let tc = 1/600k
 
 if held = 0
-  * the normal frames end just after the heavy comparison; vdac rings for about 1 us after a
-  * heavy transition, and longer steps damp the ringing
+  * the normal frames end just after the heavy comparison; keep the largest step equal to
+  * refbuf_step's, or the model's residue and the settling rows part
   tran 20n 26.4u 0 20n
   let t_msb = 14*tc + 1.2u
   let t_heavy = 15*tc + 0.1u + 1.2u
